@@ -1,0 +1,37 @@
+# asar8 build and test
+
+PYTHON ?= python3
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables dac test pytest signoff pending clean
+
+all: logic-cosim spice/sar_logic.spice spice/dac_array.spice
+
+include logic.mk
+
+# Regenerate the DAC array netlist
+spice/dac_array.spice: scripts/gen_dac_array.py
+	$(PYTHON) scripts/gen_dac_array.py --output $@
+
+# Rebuild the sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) scripts/sizing_tables.py --out tables
+
+# Run the unit tests, then sign-off on every configuration
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

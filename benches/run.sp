@@ -1,0 +1,39 @@
+run power over four conversions
+
+.include $ROOT/spice/asar8.spice
+.include $ROOT/spice/sar_logic.spice
+.include $ROOT/benches/source.inc
+
+* Power-down released at 1 us, a quarter cycle ahead of a rising edge
+vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd pd_src pd 50
+
+* Held input, code 172
+vin_src vin_src 0 537.790m
+rin vin_src vin 1k
+
+* Supply and reference currents through zero-volt meters
+vmeter_vdd vdd vdd_macro 0
+vmeter_ref vref vref_macro 0
+xadc vdd_macro 0 vref_macro vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0 eoc asar8
+xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
+
+.control
+set num_threads=1
+save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp) v(vdd) v(vref_macro) vmeter_vdd#branch vmeter_ref#branch
+tran 1n 29u 0 5n
+
+* Average from the first eoc over exactly four conversions
+let vdd_power = v(vdd) * vmeter_vdd#branch
+let ref_power = v(vref_macro) * vmeter_ref#branch
+meas tran vdd_avg avg vdd_power from=8.25u to=28.25u
+meas tran ref_avg avg ref_power from=8.25u to=28.25u
+let vdd_uw = 1e6 * vdd_avg
+let ref_uw = 1e6 * ref_avg
+let power_uw = vdd_uw + ref_uw
+print vdd_uw ref_uw power_uw
+set wr_singlescale
+set wr_vecnames
+wrdata run.txt v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on asar8 simulation records."""

@@ -1,0 +1,159 @@
+"""Code capture from the digital outputs of a converter run."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+HELD_INPUTS_MV = (537.790, 799.560, 617.310, 374.780, 143.500, 1.120)
+EXPECTED_CODES = (0b10101100, 0b11111111, 0b11000101, 0b01110111, 0b00101101, 0b00000000)
+DATA_COLUMNS = tuple(f"data{bit}" for bit in range(7, -1, -1))
+
+
+class RecordError(ValueError):
+    """A simulation record that is missing, short or malformed."""
+
+
+def read_record(path, columns):
+    """Read an ngspice wrdata table with a header line of vector names."""
+    if not os.path.isfile(path):
+        raise RecordError(f"record {path} does not exist")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if len(rows[-1]) != len(header):
+                raise RecordError(f"{path}:{number}: {len(rows[-1])} fields under {len(header)} names")
+    if not rows:
+        raise RecordError(f"record {path} holds no samples")
+    names = [name.lower().split(".")[-1].strip("v()") for name in header]
+    table = np.array(rows)
+    record = {"time": table[:, 0]}
+    for name in columns:
+        if name not in names:
+            raise RecordError(f"record {path} has no column {name} (has {' '.join(names)})")
+        record[name] = table[:, names.index(name)]
+    if np.any(np.diff(record["time"]) <= 0):
+        raise RecordError(f"record {path}: time does not increase")
+    return record
+
+
+def crossings(time, wave, threshold, rising):
+    """Times at which a wave crosses a threshold, linearly interpolated."""
+    above = wave > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def codes_at_eoc(record, vdd):
+    """Return (time, code) for every falling edge of eoc, MSB first in data7."""
+    threshold = vdd / 2
+    result = []
+
+    # Read data at the falling edge of eoc, where it has been stable for a cycle
+    for instant in crossings(record["time"], record["eoc"], threshold, rising=False):
+        code = 0
+        for name in DATA_COLUMNS:
+            level = np.interp(instant, record["time"], record[name])
+            code = (code << 1) | int(level > threshold)
+        result.append((instant, code))
+    return result
+
+
+def code_error_max(codes, expected):
+    """Largest distance from the expected codes, in codes."""
+    if len(codes) < len(expected):
+        raise RecordError(f"{len(codes)} codes captured, {len(expected)} expected")
+    return max(abs(code - want) for code, want in zip(codes, expected))
+
+
+def first_code_cycles(record, vdd, expected, tolerance=1):
+    """Clock cycles from power-down release to the first code within tolerance."""
+    threshold = vdd / 2
+    releases = crossings(record["time"], record["pd"], threshold, rising=False)
+    if len(releases) == 0:
+        raise RecordError("pd is never released in the record")
+    release = releases[-1]
+    clock_edges = crossings(record["time"], record["clk"], threshold, rising=True)
+    eoc_rises = crossings(record["time"], record["eoc"], threshold, rising=True)
+    for instant, code in codes_at_eoc(record, vdd):
+        if instant < release or abs(code - expected) > tolerance:
+            continue
+
+        # Count edges up to the one that raised this eoc
+        raised = eoc_rises[(eoc_rises > release) & (eoc_rises < instant)]
+        if len(raised) == 0:
+            raise RecordError("eoc falls without having risen after pd release")
+        return int(np.count_nonzero((clock_edges > release) & (clock_edges <= raised[-1])))
+    raise RecordError("no valid code after pd release")
+
+
+def comp_hold_ns(record, vdd, period):
+    """Shortest time from a rising clk to a rising comp within the same half cycle, in ns."""
+    threshold = vdd / 2
+    releases = crossings(record["time"], record["pd"], threshold, rising=False)
+    start = releases[-1] if len(releases) else record["time"][0]
+    comp_rises = crossings(record["time"], record["comp"], threshold, rising=True)
+    holds = []
+
+    # Take only edges at which comp was low, since only those see it change
+    for edge in crossings(record["time"], record["clk"], threshold, rising=True):
+        if edge < start or np.interp(edge, record["time"], record["comp"]) > threshold:
+            continue
+        after = comp_rises[(comp_rises > edge) & (comp_rises < edge + period / 2)]
+        if len(after):
+            holds.append(after[0] - edge)
+    if not holds:
+        raise RecordError("comp never rises after a rising clk edge")
+    return 1e9 * min(holds)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("convert", "wake", "run"))
+    parser.add_argument("--record", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--expected", type=int, default=EXPECTED_CODES[0], help="wake, run: expected code")
+    parser.add_argument("--period", type=float, default=None, help="clock period (default: 1/$SIGNOFF_FCLK)")
+    args = parser.parse_args(argv)
+
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    path = args.record or os.path.join(os.environ["SIGNOFF_DIR"], f"{args.bench}.txt")
+    print(f"reading {path}", file=sys.stderr)
+    try:
+        if args.bench == "convert":
+            record = read_record(path, ("eoc",) + DATA_COLUMNS)
+            codes = [code for _, code in codes_at_eoc(record, vdd)]
+            for number, (code, want) in enumerate(zip(codes, EXPECTED_CODES), start=1):
+                print(f"code_{number} = {code}")
+                print(f"expected_{number} = {want}", file=sys.stderr)
+            print(f"code_error_max = {code_error_max(codes, EXPECTED_CODES)}")
+        elif args.bench == "wake":
+            record = read_record(path, ("clk", "pd", "eoc") + DATA_COLUMNS)
+            print(f"first_code_cycles = {first_code_cycles(record, vdd, args.expected)}")
+        else:
+            period = args.period or 1 / float(os.environ["SIGNOFF_FCLK"])
+            record = read_record(path, ("clk", "pd", "eoc", "comp") + DATA_COLUMNS)
+            codes = [code for _, code in codes_at_eoc(record, vdd)]
+            print(f"code_error = {code_error_max(codes, [args.expected] * max(len(codes), 1))}")
+            print(f"comp_hold_ns = {comp_hold_ns(record, vdd, period):.4f}")
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+"""Known-answer cases for code capture."""
+
+import numpy as np
+import pytest
+
+from meas import capture
+
+VDD = 1.8
+PERIOD = 500e-9
+STEP = 1e-9
+
+
+def synthetic_record(path, codes, release_cycles=0.5, first_eoc_cycle=15, late=20e-9):
+    """Write a wrdata-style record of a converter that produces the given codes."""
+    cycles = first_eoc_cycle + 10 * len(codes) + 3
+    time = np.arange(0, cycles * PERIOD, STEP)
+    clk = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    release = release_cycles * PERIOD + PERIOD / 4
+    pd = np.where(time < release, VDD, 0.0)
+    eoc = np.zeros_like(time)
+    data = np.zeros((8, len(time)))
+
+    # Raise eoc and load the code a little after the conversion's last rising edge
+    for number, code in enumerate(codes):
+        edge = (np.ceil(release / PERIOD) + first_eoc_cycle - 1 + 10 * number) * PERIOD
+        start = edge + late
+        eoc[(time >= start) & (time < start + PERIOD)] = VDD
+        for bit in range(8):
+            level = VDD if (code >> (7 - bit)) & 1 else 0.0
+            data[bit, time >= start] = level
+
+    columns = [time, clk, pd, eoc] + list(data)
+    names = ["time", "v(clk)", "v(pd)", "v(eoc)"] + [f"v(data{bit})" for bit in range(7, -1, -1)]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    return path
+
+
+def test_known_codes(tmp_path):
+    path = synthetic_record(tmp_path / "convert.txt", capture.EXPECTED_CODES)
+    record = capture.read_record(path, ("eoc",) + capture.DATA_COLUMNS)
+    codes = [code for _, code in capture.codes_at_eoc(record, VDD)]
+    assert codes == list(capture.EXPECTED_CODES)
+    assert capture.code_error_max(codes, capture.EXPECTED_CODES) == 0
+
+
+def test_bit_order_is_msb_in_data7(tmp_path):
+    # 0b00000001 read LSB-first would give 128
+    path = synthetic_record(tmp_path / "convert.txt", [1, 0b11000000])
+    record = capture.read_record(path, ("eoc",) + capture.DATA_COLUMNS)
+    assert [code for _, code in capture.codes_at_eoc(record, VDD)] == [1, 192]
+
+
+def test_code_is_read_after_eoc_rises(tmp_path):
+    # Data changes with the rise of eoc, so a read at that edge returns the old code
+    path = synthetic_record(tmp_path / "convert.txt", [10, 200, 33])
+    record = capture.read_record(path, ("eoc",) + capture.DATA_COLUMNS)
+    assert [code for _, code in capture.codes_at_eoc(record, VDD)] == [10, 200, 33]
+
+
+def test_worst_error_in_both_orders():
+    expected = (100, 50, 20)
+    assert capture.code_error_max([101, 47, 20], expected) == 3
+    assert capture.code_error_max([103, 49, 20], expected) == 3
+    assert capture.code_error_max([99, 50, 22], expected) == 2
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(capture.RecordError):
+        capture.code_error_max([1, 2], (1, 2, 3))
+
+
+def test_wake_counts_cycles_from_release(tmp_path):
+    path = synthetic_record(tmp_path / "wake.txt", [172, 172], first_eoc_cycle=15)
+    record = capture.read_record(path, ("clk", "pd", "eoc") + capture.DATA_COLUMNS)
+    assert capture.first_code_cycles(record, VDD, 172) == 15
+
+
+def test_wake_skips_a_wrong_first_code(tmp_path):
+    path = synthetic_record(tmp_path / "wake.txt", [3, 172], first_eoc_cycle=15)
+    record = capture.read_record(path, ("clk", "pd", "eoc") + capture.DATA_COLUMNS)
+    assert capture.first_code_cycles(record, VDD, 172) == 25
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(capture.RecordError, match="does not exist"):
+        capture.read_record(tmp_path / "none.txt", ("eoc",))
+
+
+def test_garbled_record_fails():
+    with pytest.raises(capture.RecordError, match="not a number"):
+        capture.read_record("tests/cases/garbled_record.txt", ("eoc",) + capture.DATA_COLUMNS)
+
+
+def test_record_without_eoc_fails(tmp_path):
+    path = tmp_path / "convert.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(capture.RecordError, match="no column eoc"):
+        capture.read_record(path, ("eoc",))
+
+
+def test_command_line_reports_error(tmp_path, capsys):
+    status = capture.main(["convert", "--record", str(tmp_path / "none.txt"), "--vdd", "1.8"])
+    assert status == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+def hold_record(path, delays_ns):
+    """Clock edges with comp low before each and rising the given delay after it."""
+    time = np.arange(0, (len(delays_ns) + 1) * PERIOD, 0.05e-9)
+    clk = np.where(((time % PERIOD) >= PERIOD / 2), VDD, 0.0)
+    comp = np.zeros_like(time)
+    for number, delay in enumerate(delays_ns):
+        edge = number * PERIOD + PERIOD / 2
+        comp[(time >= edge + delay * 1e-9) & (time < edge + PERIOD / 4)] = VDD
+    pd = np.zeros_like(time)
+    names = ["time", "v(clk)", "v(pd)", "v(xadc.comp)"]
+    np.savetxt(path, np.column_stack([time, clk, pd, comp]), header=" ".join(names), comments="")
+    return capture.read_record(path, ("clk", "pd", "comp"))
+
+
+def test_hold_takes_the_shortest_in_both_orders(tmp_path):
+    assert capture.comp_hold_ns(hold_record(tmp_path / "a.txt", [2.0, 1.2, 3.0]), VDD, PERIOD) == pytest.approx(1.2, abs=0.06)
+    assert capture.comp_hold_ns(hold_record(tmp_path / "b.txt", [1.2, 3.0, 2.0]), VDD, PERIOD) == pytest.approx(1.2, abs=0.06)
+
+
+def test_hold_is_in_nanoseconds(tmp_path):
+    assert capture.comp_hold_ns(hold_record(tmp_path / "c.txt", [5.0]), VDD, PERIOD) == pytest.approx(5.0, abs=0.06)
+
+
+def test_hold_without_any_change_fails(tmp_path):
+    record = hold_record(tmp_path / "d.txt", [])
+    with pytest.raises(capture.RecordError):
+        capture.comp_hold_ns(record, VDD, PERIOD)
