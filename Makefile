@@ -17,8 +17,10 @@ spice/dac_array.spice: scripts/gen_dac_array.py
 tables:
 	$(PYTHON) scripts/sizing_tables.py --out tables
 
-# Run the unit tests, then sign-off on every configuration
-test: all pytest signoff pending
+# Run the unit tests, then sign-off on every configuration, and list the open items
+test: all
+	@status=0; $(MAKE) --no-print-directory -k pytest signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

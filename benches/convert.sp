@@ -16,6 +16,9 @@ rin vin_src vin 1k
 xadc vdd 0 vref vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0 eoc asar8
 xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
+* Solve with KLU, which is faster here
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -18,6 +18,11 @@ vmeter_ref vref vref_macro 0
 xadc vdd_macro 0 vref_macro vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0 eoc asar8
 xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
+* Resolve the flip-flops' clock edges. With the default trtol of 7 the steps
+* across a rising CLK edge reached 0.3 ns at tt, and a shift-register flip-flop
+* took its neighbour's new value.
+.option klu trtol=1
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp) v(vdd) v(vref_macro) vmeter_vdd#branch vmeter_ref#branch

@@ -16,6 +16,9 @@ vmeter_ref vref vref_macro 0
 xadc vdd_macro 0 vref_macro vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0 eoc asar8
 xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
+* Solve with KLU, which is faster here
+.option klu
+
 .control
 set num_threads=1
 save vmeter_vdd#branch vmeter_ref#branch

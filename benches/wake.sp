@@ -18,6 +18,9 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 * Reference top plate left charged, as after a supply glitch
 .ic v(xadc.y)=20m
 
+* Solve with KLU, which is faster here
+.option klu
+
 .control
 set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
