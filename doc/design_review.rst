@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - serious
      - At slow_cold a pfet_01v8 switch with 0.8 V of gate drive sits below its threshold, so the MSB plates cannot reach VREF in 200 ns and the sampling switch's PMOS never conducts near VIN = 0.8 V.
      - Every device that conducts at VREF is pfet_01v8_lvt with its n-well at VREF, the sampling switch's PMOS included.
-     - ``dac_settle`` at slow_cold: 73 ns to 0.1 LSB after the MSB plate steps to VREF (limit 200 ns). ``switch_ron`` at slow_cold: worst R_on 2.87 kOhm at VIN = 0.69 V, tracking error 0.019 LSB after 1 us. ``convert`` at slow_cold: {convert_slow_cold}.
+     - ``dac_settle`` at slow_cold: 73 ns to 0.1 LSB after the MSB plate steps to VREF (limit 200 ns). ``switch_ron`` at slow_cold: worst R_on 2.87 kOhm at VIN = 0.69 V, tracking error 0.019 LSB after 1 us. ``convert`` at slow_cold: every code within one, 537.79 mV giving 171 against 172.
    * - R2
      - serious
      - At slow_cold and 1.62 V with both inputs at 0.4 V, a strong-inversion pfet_01v8 pair leaves the tail no room and the tail falls into triode.
@@ -36,12 +36,12 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - serious
      - At fast_hot the latch resets on the same rising edge at which the flip-flops capture ``comp``. The d_cosim bridges add about 1 ns and hide the race.
      - Four chained sky130_fd_sc_hd__dlygate4sd3_1 on the latch clock. The flow's minimum input delay on ``comp`` is to be the hold measured with the logic as kit cells.
-     - ``run`` at fast_hot (logic as kit cells, no bridges): ``comp`` held {hold_fast_hot} after the rising CLK edge at the pin (row ``comp_hold``, at least 1 ns), every code within one of 172 (row ``run_codes``). One delay cell gave 0.38 ns and a wrong code (``doc/failures/comp_hold.rst``). hold_slack comes with the flow.
+     - ``run`` at fast_hot (logic as kit cells, no bridges): ``comp`` held 1.30 ns after the rising CLK edge at the pin (row ``comp_hold``, at least 1 ns), every code within one of 172 (row ``run_codes``). One delay cell gave 0.38 ns and a wrong code (``doc/failures/comp_hold.rst``). hold_slack comes with the flow.
    * - R6
      - serious
      - In d_cosim the logic draws no supply current, so run power leaves out the logic and sleep current leaves out its leakage.
      - The run and sleep benches use the logic as its Yosys netlist typed out as kit cells (``spice/sar_logic.spice``).
-     - ``run`` at tt: {run_tt} in all, of which the logic takes {logic_share}. ``sleep`` at fast_hot: {sleep_fast_hot}.
+     - ``run`` at tt: 27.2 uW in all, of which the logic takes 1.7 uW (measured once in a copy of the bench with a meter in the logic supply). ``sleep`` at fast_hot: 1.02 uA, of which the logic draws 0.69 uA (measured the same way).
    * - R7
      - minor
      - The plan took 0.47 %·um for the cap_mim_m3_1 mismatch, where the kit's older model file draws 2.8 %·um. At a 20 fF unit the MSB weight would scatter by 0.15 LSB.
@@ -56,14 +56,14 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - ``reset_ref`` was asserted only in a state that the first pass after power-down skips, so Y floated through power-down and could cost the first code.
      - ``reset_ref`` = F and (K != 7), so Y is held at ground through power-down and the first pass.
-     - ``wake`` at every corner, with Y started at 20 mV and 100 us of power-down: {wake_cycles} cycles to the first valid code (limit 20).
+     - ``wake`` at every corner, with Y started at 20 mV and 100 us of power-down: 15 cycles to the first valid code (limit 20).
    * - R10
      - minor
      - The plan's CPU times for the benches the rows imply came to 16 to 36 minutes on 8 cores, over the 30-minute aim.
      - A CPU-time budget for each bench, and the measured times kept in the README.
-     - Measured at tt, one thread each (README, "CPU time"). ``convert`` {cpu_convert} (budget 3 min), ``wake`` {cpu_wake} (1 min), ``sleep`` {cpu_sleep} (1 min), ``run`` {cpu_run} (2 min), ``match`` {cpu_match} a sample (10 s). ``run`` and ``sleep`` are over budget, because the logic as kit cells adds about 2,700 transistors and ``run`` needs a fine time step across each clock edge (``doc/failures/run_timestep.rst``). The whole sign-off run took {signoff_minutes} on 8 cores.
+     - Measured at tt, one thread each (README, "CPU time"). ``convert`` 28 s (budget 3 min), ``wake`` 62 s (1 min), ``sleep`` 86 s (1 min), ``run`` 452 s (2 min), ``match`` 1.1 s a sample (10 s). ``run`` and ``sleep`` are over budget, because the logic as kit cells adds 1,146 transistors in 90 cells and ``run`` needs a fine time step across each clock edge (``doc/failures/run_timestep.rst``). The whole sign-off run took about 10 minutes on 8 cores.
    * - H1
      - serious
      - No planned bench fires the latch at fast_hot without d_cosim bridges, so ``comp`` hold can be read about 1 ns long and hold_slack can pass on bridge delay while silicon captures the latch's reset level.
      - The run bench (logic as kit cells, no bridges) also runs at fast_hot, checks its codes and measures CLK pin to the change of ``comp``. Its figure is the one the flow must take as minimum input delay.
-     - Held as rows ``comp_hold`` (fast_hot) and ``run_codes`` (tt, fast_hot). The case held: with one delay cell the run bench gave 0.38 ns and code 192 for a 172 input, where convert through d_cosim had all codes right. Now {hold_fast_hot} at fast_hot.
+     - Held as rows ``comp_hold`` (fast_hot) and ``run_codes`` (tt, fast_hot). The case held: with one delay cell the run bench gave 0.38 ns and code 192 for a 172 input, where convert through d_cosim had all codes right. Now 1.30 ns at fast_hot.
