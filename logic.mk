@@ -37,7 +37,6 @@ $(LOGIC_BUILD)/sar_logic.vvp: $(LOGIC_RTL)
 $(LOGIC_BUILD)/sar_logic_synth.v: $(LOGIC_RTL) logic.mk
 	mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/sar_logic_synth.log -p '$(LOGIC_YOSYS)'
-	@echo "flip-flops in $@: $$(grep -cE '^ *sky130_fd_sc_hd__(df|dl|edf|sdf)[a-z]*_[0-9]+ ' $@)"
 
 # Type out the kit-cell netlist
 spice/sar_logic.spice: $(LOGIC_BUILD)/sar_logic_synth.v scripts/netlist_to_spice.py

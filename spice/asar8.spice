@@ -9,8 +9,8 @@ xlogic clk pd comp sample reset_ref ref7 ref6 ref5 ref4 ref3 ref2 ref1 ref0
 * Latch clock delay
 * The latch resets on the same rising edge at which the logic captures comp,
 * so its clock is delayed to hold comp for 1 ns at fast_hot. One cell gave
-* 0.38 ns at tt and a wrong code with the logic as kit cells, three gave 0.88 ns
-* at fast_hot, so four are chained (1.30 ns at fast_hot in the run bench).
+* 0.38 ns at tt and a wrong code, three 0.88 ns at fast_hot (both with a coarser
+* time step), so four are chained (1.30 ns at fast_hot in the run bench).
 xdelay1 latch vss vss vdd vdd latch_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay2 latch_delay1 vss vss vdd vdd latch_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay3 latch_delay2 vss vss vdd vdd latch_delay3 sky130_fd_sc_hd__dlygate4sd3_1
