@@ -17,7 +17,7 @@ xadc vdd 0 vref vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0
 xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
 * Solve with KLU, which is faster here
-.option klu
+.option klu method=gear trtol=1
 
 .control
 set num_threads=1
