@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables dac test pytest signoff pending clean
+.PHONY: all tables dac test pytest signoff pending clean crossings
 
 all: logic-cosim spice/sar_logic.spice spice/dac_array.spice
 
@@ -34,6 +34,49 @@ signoff: all
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Crossings of the supply and temperature range, and the budgets at the signoff corners
+CROSSING_CORNERS := fast_hot_low slow_cold_fast_passives fast_hot_slow_passives slow_hot
+CROSSING_BENCHES := switch_ron switch_leak dac_settle dac_levels dac_weight core_headroom match convert
+BUDGET_CORNERS := tt slow_cold fast_hot
+BUDGET_BENCHES := match switch_leak dac_weight
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log)) \
+	$(foreach corner,$(BUDGET_CORNERS),$(foreach bench,$(BUDGET_BENCHES),build/crossings/$(corner)/$(bench).log))
+CROSSING_INPUTS := crossings/asar8.toml signoff/asar8.toml signoff/asar8.limits.toml \
+	$(wildcard spice/*.spice benches/*.sp benches/*.inc) meas/capture.py $(LOGIC_BUILD)/sar_logic.vvp
+
+# Match again at reltol=1e-4, each crossing run as the signoff corner with the same transistors
+RELTOL_tt := --corner tt
+RELTOL_slow_cold := --corner slow_cold
+RELTOL_fast_hot := --corner fast_hot
+RELTOL_fast_hot_low := --corner fast_hot --at vdd=1.62
+RELTOL_slow_hot := --corner slow_cold --at temp=125
+RELTOL_LOGS := $(foreach corner,tt slow_cold fast_hot fast_hot_low slow_hot,build/crossings/reltol/$(corner)/match.log)
+
+crossings: doc/crossings.rst
+
+doc/crossings.rst: scripts/gather_crossings.py $(CROSSING_LOGS) $(RELTOL_LOGS)
+	$(PYTHON) scripts/gather_crossings.py --logs build/crossings --output $@
+
+build/crossings/reltol/%/match.log: crossings/reltol.toml $(CROSSING_INPUTS)
+	@mkdir -p $(@D)
+	@echo "signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0"
+	@echo "signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0 -j 1" > $@.part
+	@signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0 -j 1 --out build/crossings/reltol/$*/match >> $@.part 2>&1; \
+	echo "exit status $$?" >> $@.part; \
+	mv $@.part $@
+
+# Run one bench at one corner on one core, keep its log whatever the verdict
+build/crossings/%.log: $(CROSSING_INPUTS)
+	@mkdir -p $(@D)
+	@corner=$(notdir $(@D)); bench=$(basename $(@F)); \
+	config=$(if $(filter $(notdir $(@D)),$(BUDGET_CORNERS)),signoff/asar8.toml,crossings/asar8.toml); \
+	samples='$(if $(filter match,$(basename $(@F))),--samples 0)'; \
+	echo "signoff sim $$config $$bench --corner $$corner $$samples"; \
+	echo "signoff sim $$config $$bench --corner $$corner $$samples -j 1" > $@.part; \
+	signoff sim $$config $$bench --corner $$corner $$samples -j 1 --out build/crossings/$$corner/$$bench >> $@.part 2>&1; \
+	echo "exit status $$?" >> $@.part; \
+	mv $@.part $@
 
 clean:
 	rm -rf build
