@@ -16,7 +16,8 @@ rin vin_src vin 1k
 xadc vdd 0 vref vin ibias clk pd data7 data6 data5 data4 data3 data2 data1 data0 eoc asar8
 xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
-* Solve with KLU, which is faster here
+* Solve with KLU, which is faster here, and integrate with Gear at trtol 1 so
+* that each latch decision is resolved (doc/failures/trip_numerics.rst)
 .option klu method=gear trtol=1
 
 .control

@@ -18,8 +18,9 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 * Reference top plate left charged, as after a supply glitch
 .ic v(xadc.y)=20m
 
-* Solve with KLU, which is faster here
-.option klu
+* Solve with KLU, which is faster here, and integrate with Gear at trtol 1 so
+* that each latch decision is resolved (doc/failures/trip_numerics.rst)
+.option klu method=gear trtol=1
 
 .control
 set num_threads=1
