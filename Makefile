@@ -3,15 +3,29 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables dac test pytest signoff pending clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-all: logic-cosim spice/sar_logic.spice spice/dac_array.spice
+.PHONY: all tables dac layout plot test pytest signoff pending clean
+
+all: logic-cosim spice/sar_logic.spice spice/dac_array.spice layout
 
 include logic.mk
 
 # Regenerate the DAC array netlist
 spice/dac_array.spice: scripts/gen_dac_array.py
 	$(PYTHON) scripts/gen_dac_array.py --output $@
+
+# Draw the comparator core
+layout: build/gds/core.gds
+
+build/gds/core.gds: scripts/draw_core.py
+	$(PYTHON) scripts/draw_core.py --output $@
+
+# Plot the core layout for the documents, with KLayout's Python
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds scripts/plot_core.py
+	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $< --output $@
 
 # Rebuild the sizing tables from ngspice sweeps
 tables:

@@ -1,11 +1,7 @@
 match comparator trip point by bisection
 
-* Supply, bias sink and latch clock through a kit buffer
+* Supply and latch clock through a kit buffer
 vdd vdd 0 {vdd}
-iref 0 nref 4u
-xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsink ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vpd pd 0 0
 vlatch latch_src 0 pulse(0 {vdd} 200n 1n 1n 250n 1u)
 rlatch latch_src latch_in 50
 xlatch latch_in 0 0 vdd vdd latch sky130_fd_sc_hd__dlygate4sd3_1
@@ -16,7 +12,12 @@ vdiff inp_src cm 0
 rinp inp_src inp 1k
 rinn cm inn 1k
 
-xbias ibias pd bias vdd 0 bias
+* Bias diode as in the bias block, two units of the tail's four, fed 4 uA here
+* so the deck needs no block but the core
+ibias bias 0 4u
+xdiode1 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode2 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 xcore inp inn latch comp bias vdd 0 core
 xload comp 0 0 vdd vdd comp_b sky130_fd_sc_hd__inv_1
 

@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+# Comparator core layout
+
+import argparse
+import pathlib
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Device sizes: model, total width, length and finger count, in um
+SIZES = {
+    "tail": ("pfet_01v8", 8, 0.5, 1),
+    "in": ("pfet_01v8", 28, 0.35, 4),
+    "edge": ("pfet_01v8", 7, 0.35, 1),
+    "load": ("nfet_01v8", 1.5, 2, 2),
+    "cross": ("nfet_01v8", 1.25, 2, 2),
+    "clkp": ("pfet_01v8", 1, 0.15, 1),
+    "clkn": ("nfet_01v8", 0.5, 0.15, 1),
+    "ltail": ("pfet_01v8", 2, 0.15, 2),
+    "lin": ("pfet_01v8_lvt", 8, 1, 2),
+    "lp": ("pfet_01v8", 1, 0.15, 1),
+    "ln": ("nfet_01v8", 0.5, 0.15, 1),
+    "rst": ("nfet_01v8", 0.5, 0.15, 1),
+    "op": ("pfet_01v8", 1, 0.15, 1),
+    "on": ("nfet_01v8", 0.5, 0.15, 1),
+}
+
+# Devices: size and gate net
+DEVICES = {
+    "tail1": ("tail", "bias"), "tail2": ("tail", "bias"),
+    "tail3": ("tail", "bias"), "tail4": ("tail", "bias"),
+    "in1": ("in", "inp"), "in2": ("in", "inn"),
+    "edge1": ("edge", "src"), "edge2": ("edge", "src"),
+    "load1": ("load", "pre1"), "load2": ("load", "pre2"),
+    "cross1": ("cross", "pre2"), "cross2": ("cross", "pre1"),
+    "clkp": ("clkp", "latch"), "clkn": ("clkn", "latch"),
+    "ltail": ("ltail", "latchb"),
+    "lin1": ("lin", "pre1"), "lin2": ("lin", "pre2"),
+    "lp1": ("lp", "out2"), "lp2": ("lp", "out1"),
+    "ln1": ("ln", "out2"), "ln2": ("ln", "out1"),
+    "rst1": ("rst", "latchb"), "rst2": ("rst", "latchb"),
+    "rst3": ("rst", "latchb"), "rst4": ("rst", "latchb"),
+    "op": ("op", "out2"), "on": ("on", "out2"),
+    "dp": ("op", "out1"), "dn": ("on", "out1"),
+}
+
+# Rows from the bottom up: name, tap net, islands of diffusion as net device net ... net
+ROWS = [
+    ("loads", "vss", ["pre1 load1 vss load2 pre2 load2 vss load1 pre1",
+                      "pre1 cross1 vss cross2 pre2 cross2 vss cross1 pre1"]),
+    ("pair", "src", ["src edge1 src in1 pre1 in1 src in2 pre2 in2 src in2 pre2 in2 src in1 pre1 in1 src edge2 src"]),
+    ("tail", "vdd", ["vdd tail1 src tail2 vdd tail3 src tail4 vdd"]),
+    ("latch_in", "vdd", ["mid1 lin1 ltail lin1 mid1", "latchb clkp vdd", "mid2 lin2 ltail lin2 mid2"]),
+    ("latch_p", "vdd", ["dummy dp vdd", "out1 lp1 mid1", "vdd ltail ltail ltail vdd", "mid2 lp2 out2", "vdd op comp"]),
+    ("latch_n", "vss", ["mid1 rst3 vss rst1 out1 ln1 vss dn dummy", "latchb clkn vss",
+                        "comp on vss ln2 out2 rst2 vss rst4 mid2"]),
+]
+
+PORTS = ["inp", "inn", "latch", "comp", "bias", "vdd", "vss"]
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16)}
+
+# Pitches and clearances, from the kit's rules with some margin
+GRID = 0.005
+CONTACT = 0.17
+SOURCE_DRAIN = 0.40
+ENDCAP = 0.15
+ISLAND_GAP = 0.8
+TAP_GAP = 0.5
+TAP_WIDTH = 0.41
+HEAD_DROP = 0.385
+TRACK_PITCH = 0.5
+TRACK_CLEAR = 0.55
+CHANNEL_PITCH = 0.6
+WELL_MARGIN = 0.35
+RING_CLEAR = 0.6
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def contacts(self, layer, x, y0, y1, side, space, margin):
+        count = max(1, int((y1 - y0 - 2 * margin + space) / (side + space) + 1e-6))
+        span = count * side + (count - 1) * space
+        start = snap((y0 + y1 - span) / 2)
+        centres = [start + side / 2 + k * (side + space) for k in range(count)]
+        for y in centres:
+            self.square(layer, x, y, side)
+        return centres
+
+    def column(self, x, y0, y1, net, track_y, tap=None):
+        """Contacted source, drain or tap strip, joined to its track above."""
+        if tap:
+            self.box("tap", x - TAP_WIDTH / 2, y0, x + TAP_WIDTH / 2, y1)
+            self.box(tap, x - TAP_WIDTH / 2 - 0.125, y0 - 0.125, x + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
+        licons = self.contacts("licon", x, y0, y1, CONTACT, 0.17, 0.08)
+        li0, li1 = licons[0] - 0.17, licons[-1] + 0.17
+        self.box("li", x - 0.085, li0, x + 0.085, li1)
+        mcons = self.contacts("mcon", x, li0, li1, CONTACT, 0.19, 0)
+        self.box("met1", x - 0.13, mcons[0] - 0.145, x + 0.13, track_y + 0.16)
+        self.via(net, x, track_y)
+
+    def gate(self, x, length, y0, y1, net, track_y):
+        """Gate finger with its contact head below the diffusion."""
+        head = y0 - HEAD_DROP
+        half = max(length / 2, 0.165)
+        self.box("poly", x - length / 2, head, x + length / 2, y1 + ENDCAP)
+        self.box("poly", x - half, head - 0.165, x + half, head + 0.165)
+        self.square("licon", x, head, CONTACT)
+        self.box("li", x - 0.115, head - 0.165, x + 0.115, head + 0.165)
+        self.square("mcon", x, head, CONTACT)
+        self.box("met1", x - 0.13, track_y - 0.16, x + 0.13, head + 0.145)
+        self.via(net, x, track_y)
+
+    def via(self, net, x, y):
+        self.square("via", x, y, 0.15)
+        self.tracks.setdefault(net, {}).setdefault(round(y, 3), []).append(x)
+
+
+def parse(island):
+    tokens = island.split()
+    nets, devices = tokens[0::2], tokens[1::2]
+    sizes = set()
+    for name in devices:
+        _, width, length, fingers = SIZES[DEVICES[name][0]]
+        sizes.add((round(width / fingers, 3), length))
+    assert len(sizes) == 1, f"mixed finger sizes in {island}"
+    width, length = sizes.pop()
+    return nets, devices, width, length
+
+
+def draw_row(drawing, name, tap_net, islands, bottom):
+    parsed = [parse(island) for island in islands]
+    model = SIZES[DEVICES[parsed[0][1][0]][0]][0]
+    pmos = model.startswith("pfet")
+    implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+
+    # Order tracks by first use
+    gate_nets, drain_nets = [], [tap_net]
+    for nets, devices, _, _ in parsed:
+        drain_nets += [net for net in nets if net not in drain_nets]
+        gate_nets += [DEVICES[d][1] for d in devices if DEVICES[d][1] not in gate_nets]
+    height = max(p[2] for p in parsed)
+    lowest_gate_track = bottom + 0.3
+    y0 = snap(lowest_gate_track + TRACK_PITCH * (len(gate_nets) - 1) + 0.6 + HEAD_DROP)
+    y1 = y0 + height
+    gate_track = {net: y0 - HEAD_DROP - 0.6 - TRACK_PITCH * k for k, net in enumerate(gate_nets)}
+    drain_track = {net: y1 + TRACK_CLEAR + TRACK_PITCH * k for k, net in enumerate(drain_nets)}
+
+    # Place islands about the centre line, taps at both ends
+    widths = [len(d) * l + (len(d) + 1) * SOURCE_DRAIN for _, d, _, l in parsed]
+    span = sum(widths) + ISLAND_GAP * (len(widths) - 1)
+    x = snap(-span / 2)
+    left_edge = x
+    for (nets, devices, width, length), extent in zip(parsed, widths):
+        top = y0 + width
+        drawing.box("diff", x, y0, x + extent, top)
+        if SIZES[DEVICES[devices[0]][0]][0].endswith("lvt"):
+            drawing.box("lvtn", x - 0.18, y0 - 0.18, x + extent + 0.18, top + 0.18)
+        column_x = x + SOURCE_DRAIN / 2
+        for k, net in enumerate(nets):
+            drawing.column(column_x, y0, top, net, drain_track[net])
+            if k < len(devices):
+                gate_x = column_x + SOURCE_DRAIN / 2 + length / 2
+                gate_net = DEVICES[devices[k]][1]
+                drawing.gate(gate_x, length, y0, top, gate_net, gate_track[gate_net])
+                column_x = gate_x + length / 2 + SOURCE_DRAIN / 2
+        x += extent + ISLAND_GAP
+    right_edge = x - ISLAND_GAP
+    drawing.box(implant, left_edge - 0.125, y0 - 0.125, right_edge + 0.125, y1 + 0.125)
+    heads = y0 - HEAD_DROP
+    drawing.box("npc", left_edge, heads - 0.185, right_edge, heads + 0.185)
+
+    for tap_x in (left_edge - TAP_GAP - TAP_WIDTH / 2, right_edge + TAP_GAP + TAP_WIDTH / 2):
+        drawing.column(tap_x, y0, y1, tap_net, drain_track[tap_net], tap=tap_implant)
+    outline = (left_edge - TAP_GAP - TAP_WIDTH, y0, right_edge + TAP_GAP + TAP_WIDTH, y1)
+    top = max(drain_track.values()) + 0.3
+    print(f"row {name}: {len(islands)} islands, {sum(len(p[1]) for p in parsed)} fingers, "
+          f"{right_edge - left_edge:.2f} um wide")
+    return top, (pmos, tap_net, outline)
+
+
+def draw_wells(drawing, outlines):
+    # Merge neighbouring PMOS rows on the same well net
+    wells = []
+    previous = None
+    for pmos, net, (x0, y0, x1, y1) in outlines:
+        if pmos and net == previous:
+            a0, b0, a1, b1 = wells[-1]
+            wells[-1] = (min(a0, x0), min(b0, y0), max(a1, x1), max(b1, y1))
+        elif pmos:
+            wells.append((x0, y0, x1, y1))
+        previous = net if pmos else None
+    for x0, y0, x1, y1 in wells:
+        drawing.box("nwell", x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
+
+
+def draw_tracks(drawing):
+    """Route each net's tracks to its own vertical wire in the channel on the left."""
+    left = min(x for rows in drawing.tracks.values() for xs in rows.values() for x in xs)
+    shared = [net for net in drawing.tracks if len(drawing.tracks[net]) > 1 or net == "vss"]
+    channel = {net: snap(left - 1.0 - CHANNEL_PITCH * k) for k, net in enumerate(shared)}
+    for net, rows in drawing.tracks.items():
+        for y, xs in rows.items():
+            if net in channel:
+                xs = xs + [channel[net]]
+                drawing.square("via", channel[net], y, 0.15)
+            drawing.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+    for net, x in channel.items():
+        ys = list(drawing.tracks[net])
+        drawing.box("met1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
+    return channel
+
+
+def draw_ring(drawing, channel):
+    """Substrate guard ring on vss around the whole core."""
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    x0, y0, x1, y1 = x0 - RING_CLEAR, y0 - RING_CLEAR, x1 + RING_CLEAR, y1 + RING_CLEAR
+    inner = (snap(x0), snap(y0), snap(x1), snap(y1))
+    x0, y0, x1, y1 = inner
+    w = TAP_WIDTH
+    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
+             (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
+    for a0, b0, a1, b1 in sides:
+        drawing.box("tap", a0, b0, a1, b1)
+        drawing.box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+    left, right, low, high = x0 - w / 2, x1 + w / 2, y0 - w / 2, y1 + w / 2
+    for y in (low, high):
+        drawing.box("li", left - 0.085, y - 0.085, right + 0.085, y + 0.085)
+        for k in range(int((right - left - 0.4) / 0.5)):
+            drawing.square("licon", left + 0.45 + 0.5 * k, y, CONTACT)
+    for x in (left, right):
+        drawing.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
+        for k in range(int((high - low - 0.8) / 0.5)):
+            drawing.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
+
+    # Tie the ring to the vss wire where it crosses the bottom side
+    x = channel["vss"]
+    y = low
+    drawing.square("mcon", x, y, CONTACT)
+    low = min(drawing.tracks["vss"])
+    drawing.box("met1", x - 0.13, y - 0.145, x + 0.13, low)
+    return inner
+
+
+def draw_labels(drawing, channel):
+    for port in PORTS:
+        rows = drawing.tracks[port]
+        if port in channel:
+            x, y = channel[port], sorted(rows)[0]
+            layer = "met1"
+        else:
+            y = sorted(rows)[0]
+            x = min(rows[y])
+            layer = "met2"
+        text, pin = LABELS[layer][1:]
+        number = LABELS[layer][0]
+        drawing.cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
+                                         layer=number, datatype=pin))
+        drawing.cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=text))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", default=str(ROOT / "build/gds/core.gds"))
+    args = parser.parse_args()
+
+    # Check finger counts against the size table
+    for name, (size, _) in DEVICES.items():
+        drawn = sum(island.split()[1::2].count(name) for _, _, islands in ROWS for island in islands)
+        assert drawn == SIZES[size][3], f"{name}: {drawn} fingers drawn"
+
+    drawing = Drawing("core")
+    bottom = 0.0
+    outlines = []
+    for name, tap_net, islands in ROWS:
+        bottom, outline = draw_row(drawing, name, tap_net, islands, bottom)
+        outlines.append(outline)
+        bottom += 0.2
+    draw_wells(drawing, outlines)
+    channel = draw_tracks(drawing)
+    draw_ring(drawing, channel)
+    draw_labels(drawing, channel)
+
+    library = gdstk.Library("asar8", unit=1e-6, precision=1e-9)
+    library.add(drawing.cell)
+    output = pathlib.Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    print(f"wrote {output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
