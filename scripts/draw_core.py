@@ -46,9 +46,10 @@ DEVICES = {
 }
 
 # Rows from the bottom up: name, tap net, islands of diffusion as net device net ... net
+# The loads and the cross pair form a quad, each device on a diagonal
 ROWS = [
-    ("loads", "vss", ["pre1 load1 vss load2 pre2 load2 vss load1 pre1",
-                      "pre1 cross1 vss cross2 pre2 cross2 vss cross1 pre1"]),
+    ("loads", "vss", ["pre1 load1 vss cross2 pre2 load2 vss cross1 pre1"]),
+    ("cross", "vss", ["pre1 cross1 vss load2 pre2 cross2 vss load1 pre1"]),
     ("pair", "src", ["src edge1 src in1 pre1 in1 src in2 pre2 in2 src in2 pre2 in2 src in1 pre1 in1 src edge2 src"]),
     ("tail", "vdd", ["vdd tail1 src tail2 vdd tail3 src tail4 vdd"]),
     ("latch_in", "vdd", ["mid1 lin1 ltail lin1 mid1", "latchb clkp vdd", "mid2 lin2 ltail lin2 mid2"]),
@@ -140,13 +141,13 @@ class Drawing:
 def parse(island):
     tokens = island.split()
     nets, devices = tokens[0::2], tokens[1::2]
-    sizes = set()
+    widths, lengths = [], set()
     for name in devices:
         _, width, length, fingers = SIZES[DEVICES[name][0]]
-        sizes.add((round(width / fingers, 3), length))
-    assert len(sizes) == 1, f"mixed finger sizes in {island}"
-    width, length = sizes.pop()
-    return nets, devices, width, length
+        widths.append(round(width / fingers, 3))
+        lengths.add(length)
+    assert len(lengths) == 1, f"mixed lengths in {island}"
+    return nets, devices, widths, lengths.pop()
 
 
 def draw_row(drawing, name, tap_net, islands, bottom):
@@ -160,7 +161,7 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     for nets, devices, _, _ in parsed:
         drain_nets += [net for net in nets if net not in drain_nets]
         gate_nets += [DEVICES[d][1] for d in devices if DEVICES[d][1] not in gate_nets]
-    height = max(p[2] for p in parsed)
+    height = max(max(p[2]) for p in parsed)
     lowest_gate_track = bottom + 0.3
     y0 = snap(lowest_gate_track + TRACK_PITCH * (len(gate_nets) - 1) + 0.6 + HEAD_DROP)
     y1 = y0 + height
@@ -172,19 +173,23 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     span = sum(widths) + ISLAND_GAP * (len(widths) - 1)
     x = snap(-span / 2)
     left_edge = x
-    for (nets, devices, width, length), extent in zip(parsed, widths):
-        top = y0 + width
-        drawing.box("diff", x, y0, x + extent, top)
+    for (nets, devices, fingers, length), extent in zip(parsed, widths):
+        end = x + extent
         if SIZES[DEVICES[devices[0]][0]][0].endswith("lvt"):
-            drawing.box("lvtn", x - 0.18, y0 - 0.18, x + extent + 0.18, top + 0.18)
-        column_x = x + SOURCE_DRAIN / 2
+            drawing.box("lvtn", x - 0.18, y0 - 0.18, end + 0.18, y0 + max(fingers) + 0.18)
+        pitch = SOURCE_DRAIN + length
         for k, net in enumerate(nets):
-            drawing.column(column_x, y0, top, net, drain_track[net])
+            column_x = x + SOURCE_DRAIN / 2 + k * pitch
+            beside = fingers[max(k - 1, 0):k + 1]
+            drawing.column(column_x, y0, y0 + min(beside), net, drain_track[net])
             if k < len(devices):
-                gate_x = column_x + SOURCE_DRAIN / 2 + length / 2
+                # Fingers of different widths step just past the middle of their shared diffusion,
+                # so the wider keeps 0.25 um of diffusion beyond its gate
+                left = x if k == 0 else column_x - 0.05
+                right = end if k == len(devices) - 1 else column_x + pitch + 0.05
+                drawing.box("diff", left, y0, right, y0 + fingers[k])
                 gate_net = DEVICES[devices[k]][1]
-                drawing.gate(gate_x, length, y0, top, gate_net, gate_track[gate_net])
-                column_x = gate_x + length / 2 + SOURCE_DRAIN / 2
+                drawing.gate(column_x + pitch / 2, length, y0, y0 + fingers[k], gate_net, gate_track[gate_net])
         x += extent + ISLAND_GAP
     right_edge = x - ISLAND_GAP
     drawing.box(implant, left_edge - 0.125, y0 - 0.125, right_edge + 0.125, y1 + 0.125)

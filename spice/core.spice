@@ -26,6 +26,7 @@ xedge2 src src src src sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=1.4 as=2.8 pd=7.4 p
 
 * Diode loads with a cross-coupled pair at 5/6 of their width, for a gain near 10
 * Long L keeps load mismatch small once divided by the pair gm
+* Two fingers each, drawn as a quad with each device on a diagonal
 xload1 pre1 pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.3 as=0.15 pd=2.3 ps=1.15
 xload1_2 pre1 pre1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.3 as=0.15 pd=2.3 ps=1.15
 xload2 pre2 pre2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.15 as=0.15 pd=1.15 ps=1.15
