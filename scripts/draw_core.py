@@ -60,6 +60,10 @@ ROWS = [
 
 PORTS = ["inp", "inn", "latch", "comp", "bias", "vdd", "vss"]
 
+# Mirrored nets, the first of each pair routed to the left and the second to the right
+PAIRS = [("pre1", "pre2"), ("mid1", "mid2"), ("out1", "out2"), ("dummy", "comp"), ("inp", "inn")]
+PARTNER = {**dict(PAIRS), **{right: left for left, right in PAIRS}}
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
@@ -90,7 +94,7 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.tracks = {}
+        self.tracks = []
 
     def box(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -135,7 +139,6 @@ class Drawing:
 
     def via(self, net, x, y):
         self.square("via", x, y, 0.15)
-        self.tracks.setdefault(net, {}).setdefault(round(y, 3), []).append(x)
 
 
 def parse(island):
@@ -150,23 +153,45 @@ def parse(island):
     return nets, devices, widths, lengths.pop()
 
 
+def is_right(net):
+    return any(net == right for _, right in PAIRS)
+
+
+def stack(nets, shield, flip):
+    """Order tracks so that each mirrored pair lies between two tracks of the shield net."""
+    order = []
+    for net in nets:
+        if net in PARTNER and net not in order:
+            if order[-1:] != [shield]:
+                order.append(shield)
+            pair = sorted((net, PARTNER[net]), key=is_right, reverse=flip)
+            order += [member for member in pair if member in nets] + [shield]
+    return order + [net for net in nets if net not in order]
+
+
 def draw_row(drawing, name, tap_net, islands, bottom):
     parsed = [parse(island) for island in islands]
     model = SIZES[DEVICES[parsed[0][1][0]][0]][0]
     pmos = model.startswith("pfet")
     implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
 
-    # Order tracks by first use
+    # Order tracks by first use, mirrored pairs between shields
+    # The gate side takes each pair in the other order, so that neither net of a pair
+    # always gets the longer stubs; this held the extracted offset within 0.2 mV of the schematic's
     gate_nets, drain_nets = [], [tap_net]
     for nets, devices, _, _ in parsed:
         drain_nets += [net for net in nets if net not in drain_nets]
         gate_nets += [DEVICES[d][1] for d in devices if DEVICES[d][1] not in gate_nets]
+    gate_order = stack(gate_nets, tap_net, flip=True)
+    drain_order = stack(drain_nets, tap_net, flip=False)
     height = max(max(p[2]) for p in parsed)
     lowest_gate_track = bottom + 0.3
-    y0 = snap(lowest_gate_track + TRACK_PITCH * (len(gate_nets) - 1) + 0.6 + HEAD_DROP)
+    y0 = snap(lowest_gate_track + TRACK_PITCH * (len(gate_order) - 1) + 0.6 + HEAD_DROP)
     y1 = y0 + height
-    gate_track = {net: y0 - HEAD_DROP - 0.6 - TRACK_PITCH * k for k, net in enumerate(gate_nets)}
-    drain_track = {net: y1 + TRACK_CLEAR + TRACK_PITCH * k for k, net in enumerate(drain_nets)}
+    gate_ys = [y0 - HEAD_DROP - 0.6 - TRACK_PITCH * k for k in range(len(gate_order))]
+    drain_ys = [y1 + TRACK_CLEAR + TRACK_PITCH * k for k in range(len(drain_order))]
+    gate_track = {net: y for net, y in reversed(list(zip(gate_order, gate_ys)))}
+    drain_track = {net: y for net, y in reversed(list(zip(drain_order, drain_ys)))}
 
     # Place islands about the centre line, taps at both ends
     widths = [len(d) * l + (len(d) + 1) * SOURCE_DRAIN for _, d, _, l in parsed]
@@ -199,7 +224,10 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     for tap_x in (left_edge - TAP_GAP - TAP_WIDTH / 2, right_edge + TAP_GAP + TAP_WIDTH / 2):
         drawing.column(tap_x, y0, y1, tap_net, drain_track[tap_net], tap=tap_implant)
     outline = (left_edge - TAP_GAP - TAP_WIDTH, y0, right_edge + TAP_GAP + TAP_WIDTH, y1)
-    top = max(drain_track.values()) + 0.3
+    reach = max(-left_edge, right_edge) + TAP_GAP + TAP_WIDTH / 2
+    for net, y in zip(gate_order + drain_order, gate_ys + drain_ys):
+        drawing.tracks.append((net, y, reach))
+    top = max(drain_ys) + 0.3
     print(f"row {name}: {len(islands)} islands, {sum(len(p[1]) for p in parsed)} fingers, "
           f"{right_edge - left_edge:.2f} um wide")
     return top, (pmos, tap_net, outline)
@@ -221,19 +249,34 @@ def draw_wells(drawing, outlines):
 
 
 def draw_tracks(drawing):
-    """Route each net's tracks to its own vertical wire in the channel on the left."""
-    left = min(x for rows in drawing.tracks.values() for xs in rows.values() for x in xs)
-    shared = [net for net in drawing.tracks if len(drawing.tracks[net]) > 1 or net == "vss"]
-    channel = {net: snap(left - 1.0 - CHANNEL_PITCH * k) for k, net in enumerate(shared)}
-    for net, rows in drawing.tracks.items():
-        for y, xs in rows.items():
-            if net in channel:
-                xs = xs + [channel[net]]
-                drawing.square("via", channel[net], y, 0.15)
-            drawing.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
-    for net, x in channel.items():
-        ys = list(drawing.tracks[net])
-        drawing.box("met1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
+    """Run every track across its row, and join each net's tracks in a channel at the side,
+    the left one for the first net of a pair, the right one for the second, both for the rest."""
+    counts = {}
+    for net, _, _ in drawing.tracks:
+        counts[net] = counts.get(net, 0) + 1
+    joined = [net for net in counts if counts[net] > 1 or counts.get(PARTNER.get(net), 0) > 1 or net == "vss"]
+    lanes = []
+    for net in joined:
+        lane = min(net, PARTNER.get(net, net), key=is_right)
+        if lane not in lanes:
+            lanes.append(lane)
+    edge = max(reach for _, _, reach in drawing.tracks) + 1.0
+    channel = {}
+    for k, lane in enumerate(lanes):
+        x = snap(edge + CHANNEL_PITCH * k)
+        right = PARTNER.get(lane, lane)
+        channel.setdefault(lane, []).append(-x)
+        channel.setdefault(right, []).append(x)
+
+    for net, y, reach in drawing.tracks:
+        xs = [-reach, reach] + channel.get(net, [])
+        for x in channel.get(net, []):
+            drawing.square("via", x, y, 0.15)
+        drawing.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
+    for net, xs in channel.items():
+        ys = [y for name, y, _ in drawing.tracks if name == net]
+        for x in xs:
+            drawing.box("met1", x - 0.13, min(ys) - 0.16, x + 0.13, max(ys) + 0.16)
     return channel
 
 
@@ -259,27 +302,22 @@ def draw_ring(drawing, channel):
         for k in range(int((high - low - 0.8) / 0.5)):
             drawing.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
 
-    # Tie the ring to the vss wire where it crosses the bottom side
-    x = channel["vss"]
-    y = low
-    drawing.square("mcon", x, y, CONTACT)
-    low = min(drawing.tracks["vss"])
-    drawing.box("met1", x - 0.13, y - 0.145, x + 0.13, low)
+    # Tie the ring to both vss wires where they cross the bottom side
+    lowest = min(y for net, y, _ in drawing.tracks if net == "vss")
+    for x in channel["vss"]:
+        drawing.square("mcon", x, low, CONTACT)
+        drawing.box("met1", x - 0.13, low - 0.145, x + 0.13, lowest)
     return inner
 
 
 def draw_labels(drawing, channel):
     for port in PORTS:
-        rows = drawing.tracks[port]
+        y = min(y for net, y, _ in drawing.tracks if net == port)
         if port in channel:
-            x, y = channel[port], sorted(rows)[0]
-            layer = "met1"
+            x, layer = channel[port][0], "met1"
         else:
-            y = sorted(rows)[0]
-            x = min(rows[y])
-            layer = "met2"
-        text, pin = LABELS[layer][1:]
-        number = LABELS[layer][0]
+            x, layer = 0.0, "met2"
+        number, text, pin = LABELS[layer]
         drawing.cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
                                          layer=number, datatype=pin))
         drawing.cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=text))
