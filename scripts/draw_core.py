@@ -81,8 +81,9 @@ TAP_GAP = 0.5
 TAP_WIDTH = 0.41
 HEAD_DROP = 0.385
 TRACK_PITCH = 0.5
-TRACK_CLEAR = 0.55
-CHANNEL_PITCH = 0.6
+TRACK_START = 0.3
+ROW_CLEAR = 0.8
+CHANNEL_PITCH = 0.5
 WELL_MARGIN = 0.35
 RING_CLEAR = 0.6
 
@@ -114,7 +115,7 @@ class Drawing:
         return centres
 
     def column(self, x, y0, y1, net, track_y, tap=None):
-        """Contacted source, drain or tap strip, joined to its track above."""
+        """Contacted source, drain or tap strip, joined to its track."""
         if tap:
             self.box("tap", x - TAP_WIDTH / 2, y0, x + TAP_WIDTH / 2, y1)
             self.box(tap, x - TAP_WIDTH / 2 - 0.125, y0 - 0.125, x + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
@@ -122,7 +123,8 @@ class Drawing:
         li0, li1 = licons[0] - 0.17, licons[-1] + 0.17
         self.box("li", x - 0.085, li0, x + 0.085, li1)
         mcons = self.contacts("mcon", x, li0, li1, CONTACT, 0.19, 0)
-        self.box("met1", x - 0.13, mcons[0] - 0.145, x + 0.13, track_y + 0.16)
+        self.box("met1", x - 0.13, min(mcons[0] - 0.145, track_y - 0.16),
+                 x + 0.13, max(mcons[-1] + 0.145, track_y + 0.16))
         self.via(net, x, track_y)
 
     def gate(self, x, length, y0, y1, net, track_y):
@@ -176,8 +178,8 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
 
     # Order tracks by first use, mirrored pairs between shields
-    # The gate side takes each pair in the other order, so that neither net of a pair
-    # always gets the longer stubs; this held the extracted offset within 0.2 mV of the schematic's
+    # The gate side takes each pair in the other order, so that neither net of a pair always
+    # gets the longer stubs. This moved the extracted offset at fast_hot from -1.03 to 0.48 mV.
     gate_nets, drain_nets = [], [tap_net]
     for nets, devices, _, _ in parsed:
         drain_nets += [net for net in nets if net not in drain_nets]
@@ -189,7 +191,7 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     y0 = snap(lowest_gate_track + TRACK_PITCH * (len(gate_order) - 1) + 0.6 + HEAD_DROP)
     y1 = y0 + height
     gate_ys = [y0 - HEAD_DROP - 0.6 - TRACK_PITCH * k for k in range(len(gate_order))]
-    drain_ys = [y1 + TRACK_CLEAR + TRACK_PITCH * k for k in range(len(drain_order))]
+    drain_ys = [y0 + TRACK_START + TRACK_PITCH * k for k in range(len(drain_order))]
     gate_track = {net: y for net, y in reversed(list(zip(gate_order, gate_ys)))}
     drain_track = {net: y for net, y in reversed(list(zip(drain_order, drain_ys)))}
 
@@ -227,7 +229,7 @@ def draw_row(drawing, name, tap_net, islands, bottom):
     reach = max(-left_edge, right_edge) + TAP_GAP + TAP_WIDTH / 2
     for net, y in zip(gate_order + drain_order, gate_ys + drain_ys):
         drawing.tracks.append((net, y, reach))
-    top = max(drain_ys) + 0.3
+    top = max(max(drain_ys) + 0.3, y1 + ROW_CLEAR)
     print(f"row {name}: {len(islands)} islands, {sum(len(p[1]) for p in parsed)} fingers, "
           f"{right_edge - left_edge:.2f} um wide")
     return top, (pmos, tap_net, outline)
@@ -254,13 +256,14 @@ def draw_tracks(drawing):
     counts = {}
     for net, _, _ in drawing.tracks:
         counts[net] = counts.get(net, 0) + 1
+    # Take vss to the channels even from one track, since they tie it to the guard ring
     joined = [net for net in counts if counts[net] > 1 or counts.get(PARTNER.get(net), 0) > 1 or net == "vss"]
     lanes = []
     for net in joined:
         lane = min(net, PARTNER.get(net, net), key=is_right)
         if lane not in lanes:
             lanes.append(lane)
-    edge = max(reach for _, _, reach in drawing.tracks) + 1.0
+    edge = max(reach for _, _, reach in drawing.tracks) + 0.8
     channel = {}
     for k, lane in enumerate(lanes):
         x = snap(edge + CHANNEL_PITCH * k)
@@ -284,8 +287,7 @@ def draw_ring(drawing, channel):
     """Substrate guard ring on vss around the whole core."""
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     x0, y0, x1, y1 = x0 - RING_CLEAR, y0 - RING_CLEAR, x1 + RING_CLEAR, y1 + RING_CLEAR
-    inner = (snap(x0), snap(y0), snap(x1), snap(y1))
-    x0, y0, x1, y1 = inner
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
     w = TAP_WIDTH
     sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
              (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
@@ -307,7 +309,6 @@ def draw_ring(drawing, channel):
     for x in channel["vss"]:
         drawing.square("mcon", x, low, CONTACT)
         drawing.box("met1", x - 0.13, low - 0.145, x + 0.13, lowest)
-    return inner
 
 
 def draw_labels(drawing, channel):
@@ -324,7 +325,7 @@ def draw_labels(drawing, channel):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the comparator core")
     parser.add_argument("--output", default=str(ROOT / "build/gds/core.gds"))
     args = parser.parse_args()
 
