@@ -125,7 +125,7 @@ class Drawing:
         mcons = self.contacts("mcon", x, li0, li1, CONTACT, 0.19, 0)
         self.box("met1", x - 0.13, min(mcons[0] - 0.145, track_y - 0.16),
                  x + 0.13, max(mcons[-1] + 0.145, track_y + 0.16))
-        self.via(net, x, track_y)
+        self.via(x, track_y)
 
     def gate(self, x, length, y0, y1, net, track_y):
         """Gate finger with its contact head below the diffusion."""
@@ -137,9 +137,9 @@ class Drawing:
         self.box("li", x - 0.115, head - 0.165, x + 0.115, head + 0.165)
         self.square("mcon", x, head, CONTACT)
         self.box("met1", x - 0.13, track_y - 0.16, x + 0.13, head + 0.145)
-        self.via(net, x, track_y)
+        self.via(x, track_y)
 
-    def via(self, net, x, y):
+    def via(self, x, y):
         self.square("via", x, y, 0.15)
 
 
@@ -274,7 +274,7 @@ def draw_tracks(drawing):
     for net, y, reach in drawing.tracks:
         xs = [-reach, reach] + channel.get(net, [])
         for x in channel.get(net, []):
-            drawing.square("via", x, y, 0.15)
+            drawing.via(x, y)
         drawing.box("met2", min(xs) - 0.16, y - 0.13, max(xs) + 0.16, y + 0.13)
     for net, xs in channel.items():
         ys = [y for name, y, _ in drawing.tracks if name == net]
