@@ -21,6 +21,10 @@ xdiode2 bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xcore inp inn latch comp bias vdd 0 core
 xload comp 0 0 vdd vdd comp_b sky130_fd_sc_hd__inv_1
 
+* Gear at trtol 1: the trapezoidal default moved the trip point by up to
+* 1.5 mV (doc/failures/trip_numerics.rst)
+.option method=gear trtol=1
+
 .control
 set num_threads=1
 save v(comp) v(comp_b)
