@@ -1,11 +1,11 @@
-run power over four conversions
+run power over two conversions
 
 .include $ROOT/spice/asar8.spice
 .include $ROOT/spice/sar_logic.spice
 .include $ROOT/benches/source.inc
 
-* Power-down released at 1 us, a quarter cycle ahead of a rising edge
-vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+* Power-down released at 0.5 us, a quarter cycle ahead of a rising edge
+vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pd_src pd 50
 
 * Held input, code 172
@@ -26,17 +26,24 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 .control
 set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp) v(vdd) v(vref_macro) vmeter_vdd#branch vmeter_ref#branch
-tran 1n 29u 0 5n
+tran 1n 17.8u 0 5n
 
-* Average from the first eoc over exactly four conversions
+* Average from the fall of the first eoc, at 7.75 us, over exactly two
+* conversions of ten cycles each; the first holds the long sample after wake.
+* Each conversion is also printed alone, to show the run has settled.
+let total_power = v(vdd) * vmeter_vdd#branch + v(vref_macro) * vmeter_ref#branch
 let vdd_power = v(vdd) * vmeter_vdd#branch
 let ref_power = v(vref_macro) * vmeter_ref#branch
-meas tran vdd_avg avg vdd_power from=8.25u to=28.25u
-meas tran ref_avg avg ref_power from=8.25u to=28.25u
+meas tran vdd_avg avg vdd_power from=7.75u to=17.75u
+meas tran ref_avg avg ref_power from=7.75u to=17.75u
+meas tran first_avg avg total_power from=7.75u to=12.75u
+meas tran second_avg avg total_power from=12.75u to=17.75u
 let vdd_uw = 1e6 * vdd_avg
 let ref_uw = 1e6 * ref_avg
 let power_uw = vdd_uw + ref_uw
-print vdd_uw ref_uw power_uw
+let first_uw = 1e6 * first_avg
+let second_uw = 1e6 * second_avg
+print vdd_uw ref_uw power_uw first_uw second_uw
 set wr_singlescale
 set wr_vecnames
 wrdata run.txt v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp)

@@ -122,10 +122,11 @@ def comp_hold_ns(record, vdd, period):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("convert", "wake", "run"))
+    parser.add_argument("bench", choices=("convert", "wake", "run", "hold"))
     parser.add_argument("--record", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--expected", type=int, default=EXPECTED_CODES[0], help="wake, run: expected code")
+    parser.add_argument("--expected", type=int, default=EXPECTED_CODES[0], help="wake, run, hold: expected code")
+    parser.add_argument("--conversions", type=int, default=1, help="run, hold: fewest codes the record must hold")
     parser.add_argument("--period", type=float, default=None, help="clock period (default: 1/$SIGNOFF_FCLK)")
     args = parser.parse_args(argv)
 
@@ -144,11 +145,15 @@ def main(argv=None):
             record = read_record(path, ("clk", "pd", "eoc") + DATA_COLUMNS)
             print(f"first_code_cycles = {first_code_cycles(record, vdd, args.expected)}")
         else:
-            period = args.period or 1 / float(os.environ["SIGNOFF_FCLK"])
-            record = read_record(path, ("clk", "pd", "eoc", "comp") + DATA_COLUMNS)
+            columns = ("clk", "pd", "eoc", "comp") if args.bench == "hold" else ("eoc",)
+            record = read_record(path, columns + DATA_COLUMNS)
             codes = [code for _, code in codes_at_eoc(record, vdd)]
-            print(f"code_error = {code_error_max(codes, [args.expected] * max(len(codes), 1))}")
-            print(f"comp_hold_ns = {comp_hold_ns(record, vdd, period):.4f}")
+            print(f"codes read: {' '.join(str(code) for code in codes)}", file=sys.stderr)
+            expected = [args.expected] * max(len(codes), args.conversions)
+            print(f"code_error = {code_error_max(codes, expected)}")
+            if args.bench == "hold":
+                period = args.period or 1 / float(os.environ["SIGNOFF_FCLK"])
+                print(f"comp_hold_ns = {comp_hold_ns(record, vdd, period):.4f}")
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -131,3 +131,52 @@ def test_hold_without_any_change_fails(tmp_path):
     record = hold_record(tmp_path / "d.txt", [])
     with pytest.raises(capture.RecordError):
         capture.comp_hold_ns(record, VDD, PERIOD)
+
+
+def hold_bench_record(path, codes, delay_ns=5.0):
+    """A converter record with comp rising a fixed delay after every rising clk edge."""
+    synthetic_record(path, codes)
+    table = np.loadtxt(path, skiprows=1)
+    time, clk = table[:, 0], table[:, 1]
+    comp = np.zeros_like(time)
+    for edge in capture.crossings(time, clk, VDD / 2, rising=True):
+        comp[(time >= edge + delay_ns * 1e-9) & (time < edge + PERIOD / 4)] = VDD
+    header = open(path).readline().strip() + " v(xadc.comp)"
+    np.savetxt(path, np.column_stack([table, comp]), header=header, comments="")
+    return path
+
+
+def test_hold_prints_codes_and_hold(tmp_path, capsys):
+    path = hold_bench_record(tmp_path / "hold.txt", [172, 172])
+    arguments = ["hold", "--record", str(path), "--vdd", "1.8", "--period", "500e-9", "--conversions", "2"]
+    assert capture.main(arguments) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["code_error"]) == 0
+    assert float(printed["comp_hold_ns"]) == pytest.approx(5.0, abs=STEP * 1e9)
+
+
+def test_hold_reports_a_wrong_second_code(tmp_path, capsys):
+    path = hold_bench_record(tmp_path / "hold.txt", [172, 192])
+    arguments = ["hold", "--record", str(path), "--vdd", "1.8", "--period", "500e-9", "--conversions", "2"]
+    assert capture.main(arguments) == 0
+    assert "code_error = 20" in capsys.readouterr().out
+
+
+def test_hold_fails_short_of_its_conversions(tmp_path, capsys):
+    path = hold_bench_record(tmp_path / "hold.txt", [172])
+    arguments = ["hold", "--record", str(path), "--vdd", "1.8", "--period", "500e-9", "--conversions", "2"]
+    assert capture.main(arguments) == 1
+    assert "1 codes captured, 2 expected" in capsys.readouterr().err
+
+
+def test_run_needs_only_eoc_and_data(tmp_path, capsys):
+    path = synthetic_record(tmp_path / "run.txt", [172] * 5)
+    arguments = ["run", "--record", str(path), "--vdd", "1.8", "--conversions", "5"]
+    assert capture.main(arguments) == 0
+    assert capsys.readouterr().out.strip() == "code_error = 0"
+
+
+def test_run_fails_short_of_its_conversions(tmp_path):
+    path = synthetic_record(tmp_path / "run.txt", [172] * 4)
+    arguments = ["run", "--record", str(path), "--vdd", "1.8", "--conversions", "5"]
+    assert capture.main(arguments) == 1
