@@ -28,9 +28,9 @@ set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp) v(vdd) v(vref_macro) vmeter_vdd#branch vmeter_ref#branch
 tran 1n 17.8u 0 5n
 
-* Average from the fall of the first eoc, at 7.75 us, over exactly two
-* conversions of ten cycles each; the first holds the long sample after wake.
-* Each conversion is also printed alone, to show the run has settled.
+* Average from the rise of the first eoc, at 7.75 us, over exactly two
+* conversions of ten cycles each, after the long first sample that follows
+* wake. Each conversion is also printed alone, to show the run has settled.
 let total_power = v(vdd) * vmeter_vdd#branch + v(vref_macro) * vmeter_ref#branch
 let vdd_power = v(vdd) * vmeter_vdd#branch
 let ref_power = v(vref_macro) * vmeter_ref#branch
