@@ -120,6 +120,42 @@ def comp_hold_ns(record, vdd, period):
     return 1e9 * min(holds)
 
 
+def trial_thresholds_lsb(code):
+    """Threshold that each trial of the binary search tests for a given final code, bit 7 first."""
+    thresholds = []
+    for bit in range(7, -1, -1):
+        above = (code >> (bit + 1)) << (bit + 1)
+        thresholds.append(above | (1 << bit))
+    return thresholds
+
+
+def closest_residuals(record, vdd, period, inputs_v, codes, lsb):
+    """Z - Y at each conversion's closest decision, against the ideal VIN - threshold.
+
+    A decision is taken when the latch fires at a falling clk edge, and the last
+    of a conversion's eight is half a cycle before eoc rises. For each conversion
+    the trial whose ideal threshold lies nearest its input is taken, and Z - Y is
+    read 1 ns before the clk fall that fires it. Returns (bit, measured, ideal)
+    in volts for each conversion.
+    """
+    threshold = vdd / 2
+    falls = crossings(record["time"], record["clk"], threshold, rising=False)
+    rises = crossings(record["time"], record["eoc"], threshold, rising=True)
+    if len(rises) < len(codes):
+        raise RecordError(f"{len(rises)} rises of eoc, {len(codes)} expected")
+    result = []
+    for rise, vin, code in zip(rises, inputs_v, codes):
+        before = falls[falls < rise]
+        if len(before) < 8:
+            raise RecordError(f"fewer than eight clk falls before the eoc rise at {rise:.4e} s")
+        ideal = [vin - level * lsb for level in trial_thresholds_lsb(code)]
+        index = int(np.argmin(np.abs(ideal)))
+        instant = before[-8 + index] - 1e-9
+        measured = np.interp(instant, record["time"], record["z"] - record["y"])
+        result.append((7 - index, float(measured), ideal[index]))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("convert", "wake", "run", "hold"))
@@ -128,6 +164,7 @@ def main(argv=None):
     parser.add_argument("--expected", type=int, default=EXPECTED_CODES[0], help="wake, run, hold: expected code")
     parser.add_argument("--conversions", type=int, default=1, help="run, hold: fewest codes the record must hold")
     parser.add_argument("--period", type=float, default=None, help="clock period (default: 1/$SIGNOFF_FCLK)")
+    parser.add_argument("--vref", type=float, default=None, help="convert: reference (default: $SIGNOFF_VREF)")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -135,12 +172,22 @@ def main(argv=None):
     print(f"reading {path}", file=sys.stderr)
     try:
         if args.bench == "convert":
-            record = read_record(path, ("eoc",) + DATA_COLUMNS)
+            record = read_record(path, ("clk", "eoc", "z", "y") + DATA_COLUMNS)
             codes = [code for _, code in codes_at_eoc(record, vdd)]
             for number, (code, want) in enumerate(zip(codes, EXPECTED_CODES), start=1):
                 print(f"code_{number} = {code}")
                 print(f"expected_{number} = {want}", file=sys.stderr)
             print(f"code_error_max = {code_error_max(codes, EXPECTED_CODES)}")
+
+            # Margin at each input's closest decision, Z - Y against the ideal
+            period = args.period or 1 / float(os.environ["SIGNOFF_FCLK"])
+            lsb = float(os.environ["SIGNOFF_VREF"]) / 256 if args.vref is None else args.vref / 256
+            inputs = [held / 1000 for held in HELD_INPUTS_MV]
+            residuals = closest_residuals(record, vdd, period, inputs, EXPECTED_CODES, lsb)
+            for number, (bit, measured, ideal) in enumerate(residuals, start=1):
+                print(f"residual_{number}_bit = {bit}")
+                print(f"residual_{number}_mv = {1000 * measured:.4f}")
+                print(f"ideal_{number}_mv = {1000 * ideal:.4f}")
         elif args.bench == "wake":
             record = read_record(path, ("clk", "pd", "eoc") + DATA_COLUMNS)
             print(f"first_code_cycles = {first_code_cycles(record, vdd, args.expected)}")

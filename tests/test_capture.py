@@ -180,3 +180,38 @@ def test_run_fails_short_of_its_conversions(tmp_path):
     path = synthetic_record(tmp_path / "run.txt", [172] * 4)
     arguments = ["run", "--record", str(path), "--vdd", "1.8", "--conversions", "5"]
     assert capture.main(arguments) == 1
+
+
+def test_trial_thresholds_of_code_172():
+    # 172 = 0b10101100: the trials test 128, 192, 160, 176, 168, 172, 174, 173
+    assert capture.trial_thresholds_lsb(172) == [128, 192, 160, 176, 168, 172, 174, 173]
+
+
+def residual_record(path, residuals_mv, release_cycles=0.5, first_eoc_cycle=15):
+    """A one-conversion record whose Z - Y steps to a set value before each decision."""
+    codes = [172]
+    synthetic_record(path, codes, release_cycles, first_eoc_cycle)
+    table = np.loadtxt(path, skiprows=1)
+    time, clk, eoc = table[:, 0], table[:, 1], table[:, 3]
+    rise = capture.crossings(time, eoc, VDD / 2, rising=True)[0]
+    falls = capture.crossings(time, clk, VDD / 2, rising=False)
+    falls = falls[falls < rise][-8:]
+    z = np.full_like(time, 0.4)
+    y = np.full_like(time, 0.4)
+    for fall, value in zip(falls, residuals_mv):
+        z[(time > fall - PERIOD / 2) & (time <= fall)] = 0.4 + value / 1000
+    header = open(path).readline().strip() + " v(xadc.z) v(xadc.y)"
+    np.savetxt(path, np.column_stack([table, z, y]), header=header, comments="")
+    return path
+
+
+def test_closest_residual_is_read_at_its_own_decision(tmp_path):
+    # 537.79 mV lies nearest the threshold of 172, which the bit 2 trial tests
+    values = [10.0, 20.0, 30.0, 40.0, 50.0, 0.123, 70.0, 80.0]
+    path = residual_record(tmp_path / "convert.txt", values)
+    record = capture.read_record(path, ("clk", "eoc", "z", "y"))
+    lsb = 0.8 / 256
+    [(bit, measured, ideal)] = capture.closest_residuals(record, VDD, PERIOD, [0.53779], [172], lsb)
+    assert bit == 2
+    assert measured == pytest.approx(0.123e-3, abs=1e-9)
+    assert ideal == pytest.approx(0.53779 - 172 * lsb)
