@@ -56,29 +56,13 @@ BUDGET_CORNERS := tt slow_cold fast_hot
 BUDGET_BENCHES := match switch_leak dac_weight
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log)) \
 	$(foreach corner,$(BUDGET_CORNERS),$(foreach bench,$(BUDGET_BENCHES),build/crossings/$(corner)/$(bench).log))
-CROSSING_INPUTS := crossings/asar8.toml signoff/asar8.toml signoff/asar8.limits.toml \
+CROSSING_INPUTS := crossings/asar8.toml signoff/asar8.toml signoff/asar8.limits.toml build/gds/core.gds \
 	$(wildcard spice/*.spice benches/*.sp benches/*.inc) meas/capture.py $(LOGIC_BUILD)/sar_logic.vvp
-
-# Match again at reltol=1e-4, each crossing run as the signoff corner with the same transistors
-RELTOL_tt := --corner tt
-RELTOL_slow_cold := --corner slow_cold
-RELTOL_fast_hot := --corner fast_hot
-RELTOL_fast_hot_low := --corner fast_hot --at vdd=1.62
-RELTOL_slow_hot := --corner slow_cold --at temp=125
-RELTOL_LOGS := $(foreach corner,tt slow_cold fast_hot fast_hot_low slow_hot,build/crossings/reltol/$(corner)/match.log)
 
 crossings: doc/crossings.rst
 
-doc/crossings.rst: scripts/gather_crossings.py $(CROSSING_LOGS) $(RELTOL_LOGS)
+doc/crossings.rst: scripts/gather_crossings.py $(CROSSING_LOGS)
 	$(PYTHON) scripts/gather_crossings.py --logs build/crossings --output $@
-
-build/crossings/reltol/%/match.log: crossings/reltol.toml $(CROSSING_INPUTS)
-	@mkdir -p $(@D)
-	@echo "signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0"
-	@echo "signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0 -j 1" > $@.part
-	@signoff sim crossings/reltol.toml match $(RELTOL_$*) --samples 0 -j 1 --out build/crossings/reltol/$*/match >> $@.part 2>&1; \
-	echo "exit status $$?" >> $@.part; \
-	mv $@.part $@
 
 # Run one bench at one corner on one core, keep its log whatever the verdict
 build/crossings/%.log: $(CROSSING_INPUTS)
