@@ -94,3 +94,5 @@ Two sizings were simulated on the schematic before the core was drawn (one devic
      - 153 mV
 
 The 3x sizing meets 2 mV, but C_p is nearly twice the unit and the gain error reaches 0.42 % at tt and 0.46 % at fast_hot, against the 0.2 % budget, with no termination left to trim. The 1.4x sizing already puts C_p above one unit at fast_hot. Reaching 2 mV within the C_p rule needs a unit capacitor of about 190 fF, which doubles the area of both arrays and the charge that the reference supplies, or an offset trim. Neither is in this design, so the sizes stay at 1x and match_stretch stays listed as missed in ``signoff/pending``.
+
+The drawn core leaves even less room. With the core extracted, C_p is 72.3 fF at tt and 69.6 fF on the 78.8 fF unit at fast_hot (``dac_weight``, make crossings), 9 fF short of one unit, and the match sigma is 3.70 to 3.88 mV over 30 samples (``signoff run signoff/core.toml``) and 3.41 mV over 300 samples at tt (``doc/extracted.rst``).

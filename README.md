@@ -4,7 +4,7 @@ asar8 is an 8-bit, 200 kS/s successive-approximation ADC hard macro for a genera
 
 The converter is dual-DAC single-ended. DAC2 samples VIN on its top plate Z through a CMOS transmission gate, with its MSB plate at VREF. DAC1 is held at ground while sampling and then moves its MSB plate to VREF, so its top plate Y rests at VREF/2. A PMOS-input preamp with a dynamic latch compares Z and Y. Both arrays are the same binary-weighted cap_mim_m3_1 array (91 fF unit) with kit-inverter drivers at VREF and ground. A bias mirror takes its current from the IBIAS pin and is shut off by PD.
 
-The control logic has no sequencer and no code register in the usual sense. An 8-bit shift register S, seeded with ones, takes each decision at its left end. A 3-bit counter K tracks the layer of the binary search and a flag F marks the sample phase. A small gate network decodes S, K and F into the plate drives, and an 8-bit output register holds the code, 20 flip-flops in all. The logic is SystemVerilog (`rtl/sar_logic.sv`). It runs inside the ngspice transient through `d_cosim` (Icarus), and in the run and sleep benches as its Yosys netlist on sky130_fd_sc_hd, typed out as kit-cell subcircuits.
+The control logic has no sequencer and no code register in the usual sense. An 8-bit shift register S, seeded with ones, takes each decision at its left end. A 3-bit counter K tracks the layer of the binary search and a flag F marks the sample phase. A small gate network decodes S, K and F into the plate drives, and an 8-bit output register holds the code, 20 flip-flops in all. The logic is SystemVerilog (`rtl/sar_logic.sv`). It runs inside the ngspice transient through `d_cosim` (Icarus), and in the run, hold and sleep benches as its Yosys netlist on sky130_fd_sc_hd, typed out as kit-cell subcircuits.
 
 ```
                            ref[7:0], gnd[7:0]
@@ -22,28 +22,47 @@ The control logic has no sequencer and no code register in the usual sense. An 8
  IBIAS --[bias mirror, off in PD]-----------+
 ```
 
-This is a first cut on the schematic. Layout, the real-number model, the OpenROAD flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason.
+The comparator core (preamp and latch) is drawn: `scripts/draw_core.py` writes `build/gds/core.gds` with gdstk, and every converter bench simulates the core as Magic extracts it from that layout. The sampling switch, the arrays, the bias and the logic are still simulated from their schematics, with junction areas and estimated wire loads. The real-number model, the logic bench, the OpenROAD flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason.
+
+![Comparator core layout, 25.6 x 62.5 um](doc/core_layout.png)
+
+The core layout (`make plot`, from `scripts/plot_core.py`): from the bottom, the loads and the cross pair as two rows of a quad, the input pair common-centroid with a dummy finger at each end in its own n-well tied to the common source, the tail, then the latch, mirrored about its vertical axis. Each pair's routing is mirrored too, and a guard ring and taps surround the core. `signoff run signoff/core.toml` signs it off alone: Magic and KLayout DRC, netgen LVS, extraction, and match on the extracted core with 30 fixed-seed samples at every corner.
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from one `signoff run signoff/asar8.toml` of this revision. Each row is measured by the bench of its name, except comp_hold and run_codes (run bench), tail_headroom (core_headroom), track (switch_ron) and plate_levels (dac_levels). Model rows (digitize, ramp, agree) and the logic and flow rows are not built yet.
+Every figure below comes from one `signoff run signoff/asar8.toml` (and `signoff/core.toml` for the core alone) of this revision, with the core extracted from its layout and the other blocks from their schematics. Each row is measured by the bench of its name, except comp_hold and run_codes (hold bench), tail_headroom (core_headroom), track (switch_ron) and plate_levels (dac_levels). Model rows (digitize, ramp, agree) and the logic and flow rows are not built yet. `doc/extracted.rst` sets the extracted figures for offset, comp_hold and the convert residuals beside the schematic's.
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| convert_typical, convert | worst code error over the six held inputs | at most 1 | 0 | 1 | 0 |
-| wake | cycles from PD release to the first valid code | at most 20 | 15 | 15 | 15 |
-| sleep | supply current in power-down, clock running | at most 25 uA | | | 1.02 uA |
-| run | power from VDD and VREF while converting | at most 120 uW | 27.2 uW | | |
-| match | comparator offset sigma, 30 fixed-seed samples | at most 4.7 mV | 3.54 mV | 3.46 mV | 3.57 mV |
-| match_stretch (stretch) | the same | at most 2 mV | missed | missed | missed |
-| comp_hold | CLK pin to change of `comp`, logic as kit cells | at least 1 ns | | | 1.30 ns |
-| run_codes | code error in the run bench, logic as kit cells | at most 1 | 0 | | 0 |
-| tail_headroom | preamp tail VDS - VDSAT, inputs at VREF/2 | at least 50 mV | | 102.7 mV | |
-| dac_settle | top plate to 0.1 LSB after the MSB step | at most 200 ns | | 73 ns | |
-| track | tracking error after 1 us from 1 kOhm | at most 0.1 LSB | | 0.019 LSB | |
-| plate_levels | VREF current after the plates settle | at most 10 nA | 0.018 nA | | |
+| Row | Figure | Limit | tt | slow_cold | fast_hot | Core |
+|---|---|---|---|---|---|---|
+| convert_typical, convert | worst code error over the six held inputs | at most 1 | 1 | 1 | 0 | extracted |
+| wake | cycles from PD release to the first valid code | at most 20 | 15 | 15 | 15 | extracted |
+| sleep | supply current in power-down, clock running | at most 25 uA | | | 1.06 uA | extracted |
+| run | power from VDD and VREF while converting | at most 120 uW | 27.8 uW | | | extracted |
+| match | comparator offset sigma, 30 fixed-seed samples | at most 4.7 mV | 3.81 mV | 3.70 mV | 3.88 mV | extracted |
+| match_stretch (stretch) | the same | at most 2 mV | missed | missed | missed | extracted |
+| comp_hold | CLK pin to change of `comp`, logic as kit cells | at least 1 ns | | | 1.74 ns | extracted |
+| run_codes | code error in the hold bench, logic as kit cells | at most 1 | 1 | | 0 | extracted |
+| memory | trip-point shift after full-scale decisions of each sign | at most 0.31 mV | | 0.0005 mV | 0.0001 mV | extracted |
+| tail_headroom | preamp tail VDS - VDSAT, inputs at VREF/2 | at least 50 mV | | 107.6 mV | | extracted |
+| dac_settle | top plate to 0.1 LSB after the MSB step | at most 200 ns | | 73 ns | | extracted, as load |
+| track | tracking error after 1 us from 1 kOhm | at most 0.1 LSB | | 0.019 LSB | | extracted, as load |
+| plate_levels | VREF current after the plates settle | at most 10 nA | 0.018 nA | | | extracted, as load |
 
-The six held inputs 537.790, 799.560, 617.310, 374.780, 143.500 and 1.120 mV convert to 172, 255, 197, 119, 45 and 0 at tt. The input of 537.790 mV lies 0.09 LSB above the threshold of code 172, so a code of 171 there is within the comparator's offset. Of the 27.2 uW of run power at tt, the logic draws 1.7 uW, and of the 1.02 uA of sleep current at fast_hot, the logic draws 0.69 uA. These two shares were measured once in a copy of the run and sleep benches with a meter in the logic's supply.
+The six held inputs 537.790, 799.560, 617.310, 374.780, 143.500 and 1.120 mV convert to 171, 255, 197, 119, 45 and 0 at tt. The input of 537.790 mV lies 0.29 mV (0.09 LSB) above the threshold of code 172, and the extracted core's systematic offset at tt is +0.28 mV, so 171 there is within the row; the schematic core gives 172. Of the run power at tt, the logic draws 1.7 uW, and of the sleep current at fast_hot, the logic draws 0.69 uA. These two shares were measured once, on the schematic core before the core was drawn, in a copy of the run and sleep benches with a meter in the logic's supply. The figures at the crossings of the supply and temperature range are in `doc/crossings.rst`: every row is met there too.
+
+## Margins
+
+These budgets gate no row. Each comes from a short bench at its worst corner, with the core extracted unless the line says otherwise.
+
+| Budget | Figure | Worst corner | Bench and run |
+|---|---|---|---|
+| systematic offset of the core, at most 1 mV | +0.28, +0.11, +0.49 mV at tt, slow_cold, fast_hot; at most +0.49 mV at the crossings | fast_hot | match with no mismatch, `make crossings` |
+| sampling pedestal against VIN | -0.43 to +0.16 mV at tt, -0.30 to +0.02 mV at slow_cold, -0.57 to +0.43 mV at fast_hot, for VIN from 0 to 0.8 V | fast_hot | switch_leak, `make crossings` |
+| gain error, array and pedestal, at most 0.2 % | +0.110, -0.000, +0.195 % at tt, slow_cold, fast_hot | fast_hot | dac_weight and switch_leak, `make crossings` |
+| decision memory, at most 0.31 mV (row memory) | 0.0005 mV; the preamp output falls to -0.38 V at each latch reset | slow_cold | memory, `signoff run` |
+| comparator decision before the capturing CLK edge | 7.4 ns at 1 mV, 16.4 ns at 1 uV of overdrive, regeneration time constant 1.52 ns; an overdrive of 1e-72 V still resolves within the 248 ns to the edge | slow_cold | decision, `signoff sim analysis/asar8.toml decision --corner slow_cold` |
+
+The decision bench fires the latch once with both inputs on array-sized capacitors and finds the trip point, then the delay from the latch clock to `comp` at overdrives of 1 mV to 1 uV. The time constant comes from the decade between 100 and 10 uV, and the window extrapolates it to the capturing edge. The extracted latch is about four times slower than its schematic (1.99 ns at 1 mV and 0.20 ns at slow_cold on the schematic), because the wiring on its minimum-size devices' nodes is several times their own capacitance. The margin stays over 200 ns. `doc/extracted.rst` has the figures at every corner.
 
 ## Pins
 
@@ -76,27 +95,31 @@ Run the unit tests and the whole sign-off, then list the open items:
 make test
 ```
 
-`make tables` rebuilds the gm/ID, delay and on-resistance tables in `tables/` from ngspice sweeps. Each bench in `benches/` is a plain ngspice deck named after its row, and `signoff sim` runs it at any corner of `signoff/asar8.limits.toml`. The code capture in `meas/capture.py` reads the outputs that the convert, wake and run benches write.
+`make tables` rebuilds the gm/ID, delay and on-resistance tables in `tables/` from ngspice sweeps. `make layout` draws the core into `build/gds/core.gds` (part of `make all`), and `make plot` redraws `doc/core_layout.png` with KLayout's Python. Each bench in `benches/` is a plain ngspice deck named after its row, and `signoff sim` runs it at any corner of `signoff/asar8.limits.toml`. The code capture in `meas/capture.py` reads the outputs that the convert, wake, run and hold benches write.
+
+Two configurations outside `signoff/` include `signoff/asar8.toml` and are never run by CI. `crossings/asar8.toml` adds four corners at the crossings of the supply and temperature range; `make -j2 crossings` runs every block's short bench and convert there, and the budgets at the signoff corners, and writes `doc/crossings.rst` from the logs. `analysis/asar8.toml` holds the decision bench (delay against overdrive) and the offset-source bench behind `doc/mismatch.rst`, which needs `--schematic`.
 
 ## CPU time
 
-Each bench was run once at tt with `signoff sim` on one thread, and the user time was taken with `/usr/bin/time`. The budget is the plan's.
+Each bench was run once with `signoff sim ... -j 1`, six at a time on 8 cores, at the corners where it is judged, and the user time was taken with `/usr/bin/time`. The core is extracted in every run. The budget is the plan's.
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| convert | 28 s | 3 min |
-| wake | 62 s | 1 min |
-| sleep | 86 s | 1 min |
-| run | 452 s (562 s at fast_hot) | 2 min |
-| match | 1.1 s a sample | 10 s |
-| dac_settle | 8 s | |
-| dac_levels | 8 s | |
-| dac_weight | 4 s | |
+| convert | 53 s at tt, 54 s at slow_cold, 51 s at fast_hot | 3 min |
+| wake | 40 s at every corner | 1 min |
+| sleep | 48 s at fast_hot | 1 min |
+| run | 206 s at tt | 2 min |
+| hold | 154 s at tt, 140 s at fast_hot | |
+| match | 3 s a sample | 10 s |
+| memory | 11 s at slow_cold and at fast_hot | |
+| dac_settle | 11 s | |
+| dac_levels | 6 s | |
+| dac_weight | 7 s | |
 | switch_ron | 5 s | |
-| switch_leak | 5 s | |
-| core_headroom | 2 s | |
+| switch_leak | 10 s | |
+| core_headroom | 1.4 s | |
 
-run and sleep miss their budgets. With the logic as kit cells the netlist carries 1,146 more transistors in 90 cells, and about 40 s goes to expanding the kit's model cards before the transient starts. The run bench also needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). The whole `signoff run` took 10 minutes (550 s for the rows, 47 s for the planted fault) on 8 cores.
+The run bench took 452 s at tt and 562 s at fast_hot when it averaged power over four conversions and also checked comp hold and codes. The hold check now has a bench of its own (hold, two conversions, at tt and fast_hot), and run averages power over two whole conversions after the first code at tt alone, where the two conversions' own averages agree to 0.04 %. Neither row is eased: comp_hold still takes the shortest hold over every rising CLK edge of both conversions, and run_codes the worst code of both. run still misses the plan's 2 minutes: with the logic as kit cells the netlist carries 1,146 more transistors in 90 cells, about 40 s goes to expanding the kit's model cards before the transient starts, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4 minutes. `signoff run signoff/asar8.toml` took 4.6 minutes of wall time (17 CPU-minutes, 51 s of it for the planted fault) and `signoff run signoff/core.toml` 25 s, on 8 cores.
 
 ## Tools
 
@@ -105,11 +128,13 @@ run and sleep miss their budgets. With the logic as kit cells the netlist carrie
 | ngspice 45, with `d_cosim` | every bench |
 | Icarus Verilog 13 | the logic inside `d_cosim` |
 | Yosys with `read_slang` | synthesis of the logic onto sky130_fd_sc_hd |
-| Python 3.11 with numpy, scipy and pytest | sizing tables, netlist scripts, code capture and its tests |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the core, run by `signoff` |
+| Python 3.11 with numpy, scipy, pytest and gdstk | sizing tables, netlist scripts, the core's layout, code capture and its tests |
+| KLayout's Python (`$PYTHON_EXE`) | the layout plot |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/asar8.toml` judges every row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, as it is for this first cut.
+`signoff run signoff/asar8.toml` and `signoff run signoff/core.toml` judge every row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, as it is for the converter today; the core signs off with SIGNOFF PASS.
 
 ## Documents
 
-`doc/design_review.rst` keeps the faults found in the plan, their fixes and the bench that shows each. `doc/failures/` keeps a short note on each design failure met so far, with its cause and fix.
+`doc/design_review.rst` keeps the faults found in the plan and in the first cut, their fixes and the bench that shows each. `doc/crossings.rst` (generated by `make crossings`) keeps every figure at the crossings of the supply and temperature range. `doc/mismatch.rst` breaks the offset into its sources and records the attempt at the stretch row. `doc/extracted.rst` sets the extracted core's figures beside the schematic's. `doc/failures/` keeps a short note on each design failure met so far, with its cause and fix.
