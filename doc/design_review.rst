@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - CI's wall time is set by its longest single run, the run bench at fast_hot at 562 s, and a clean-clone CI took 12.6 minutes for 29 CPU-minutes.
      - comp_hold and run_codes moved to a two-conversion hold bench at tt and fast_hot; run averages power over two whole conversions at tt alone, where each conversion's own average agrees to 0.04 %.
-     - README, "CPU time": the longest single run is ``run`` at 206 s of CPU at tt, then ``hold`` at 154 s. ``signoff run signoff/asar8.toml`` took 4.6 minutes on 8 cores and ``signoff run signoff/core.toml`` 25 s. The whole CI's time on a clean clone is in the README.
+     - README, "CPU time": the longest single run is ``run`` at 206 s of CPU at tt, then ``hold`` at 154 s. ``signoff run signoff/asar8.toml`` took 4.6 minutes on 8 cores and ``signoff run signoff/core.toml`` 25 s. ``.ci/run`` on a clean clone with an empty HOME took 5.7 minutes on 8 cores (22.5 CPU-minutes), against the 20-minute aim.
    * - C3
      - minor
      - The sampling pedestal depends on VIN, so a model without it can miss agree near a code threshold.

@@ -119,7 +119,7 @@ Each bench was run once with `signoff sim ... -j 1`, six at a time on 8 cores, a
 | switch_leak | 10 s | |
 | core_headroom | 1.4 s | |
 
-The run bench took 452 s at tt and 562 s at fast_hot when it averaged power over four conversions and also checked comp hold and codes. The hold check now has a bench of its own (hold, two conversions, at tt and fast_hot), and run averages power over two whole conversions after the first code at tt alone, where the two conversions' own averages agree to 0.04 %. Neither row is eased: comp_hold still takes the shortest hold over every rising CLK edge of both conversions, and run_codes the worst code of both. run still misses the plan's 2 minutes: with the logic as kit cells the netlist carries 1,146 more transistors in 90 cells, about 40 s goes to expanding the kit's model cards before the transient starts, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4 minutes. `signoff run signoff/asar8.toml` took 4.6 minutes of wall time (17 CPU-minutes, 51 s of it for the planted fault) and `signoff run signoff/core.toml` 25 s, on 8 cores.
+The run bench took 452 s at tt and 562 s at fast_hot when it averaged power over four conversions and also checked comp hold and codes. The hold check now has a bench of its own (hold, two conversions, at tt and fast_hot), and run averages power over two whole conversions after the first code at tt alone, where the two conversions' own averages agree to 0.04 %. Neither row is eased: comp_hold still takes the shortest hold over every rising CLK edge of both conversions, and run_codes the worst code of both. run still misses the plan's 2 minutes: with the logic as kit cells the netlist carries 1,146 more transistors in 90 cells, about 40 s goes to expanding the kit's model cards before the transient starts, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4 minutes. `signoff run signoff/asar8.toml` took 4.6 minutes of wall time (17 CPU-minutes, 51 s of it for the planted fault) and `signoff run signoff/core.toml` 25 s, on 8 cores. The whole CI (`.ci/run` on a clean clone with an empty HOME, packages already installed) took 5.7 minutes of wall time and 22.5 CPU-minutes on 8 cores, 339 s of it from `make all` to the end of `make test`.
 
 ## Tools
 
