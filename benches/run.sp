@@ -31,9 +31,9 @@ tran 1n 17.8u 0 5n
 * Average from the rise of the first eoc, at 7.75 us, over exactly two
 * conversions of ten cycles each, after the long first sample that follows
 * wake. Each conversion is also printed alone, to show the run has settled.
-let total_power = v(vdd) * vmeter_vdd#branch + v(vref_macro) * vmeter_ref#branch
 let vdd_power = v(vdd) * vmeter_vdd#branch
 let ref_power = v(vref_macro) * vmeter_ref#branch
+let total_power = vdd_power + ref_power
 meas tran vdd_avg avg vdd_power from=7.75u to=17.75u
 meas tran ref_avg avg ref_power from=7.75u to=17.75u
 meas tran first_avg avg total_power from=7.75u to=12.75u

@@ -129,7 +129,7 @@ def trial_thresholds_lsb(code):
     return thresholds
 
 
-def closest_residuals(record, vdd, period, inputs_v, codes, lsb):
+def closest_residuals(record, vdd, inputs_v, codes, lsb):
     """Z - Y at each conversion's closest decision, against the ideal VIN - threshold.
 
     A decision is taken when the latch fires at a falling clk edge, and the last
@@ -180,10 +180,9 @@ def main(argv=None):
             print(f"code_error_max = {code_error_max(codes, EXPECTED_CODES)}")
 
             # Margin at each input's closest decision, Z - Y against the ideal
-            period = args.period or 1 / float(os.environ["SIGNOFF_FCLK"])
-            lsb = float(os.environ["SIGNOFF_VREF"]) / 256 if args.vref is None else args.vref / 256
+            vref = args.vref if args.vref is not None else float(os.environ["SIGNOFF_VREF"])
             inputs = [held / 1000 for held in HELD_INPUTS_MV]
-            residuals = closest_residuals(record, vdd, period, inputs, EXPECTED_CODES, lsb)
+            residuals = closest_residuals(record, vdd, inputs, EXPECTED_CODES, vref / 256)
             for number, (bit, measured, ideal) in enumerate(residuals, start=1):
                 print(f"residual_{number}_bit = {bit}")
                 print(f"residual_{number}_mv = {1000 * measured:.4f}")

@@ -211,7 +211,7 @@ def test_closest_residual_is_read_at_its_own_decision(tmp_path):
     path = residual_record(tmp_path / "convert.txt", values)
     record = capture.read_record(path, ("clk", "eoc", "z", "y"))
     lsb = 0.8 / 256
-    [(bit, measured, ideal)] = capture.closest_residuals(record, VDD, PERIOD, [0.53779], [172], lsb)
+    [(bit, measured, ideal)] = capture.closest_residuals(record, VDD, [0.53779], [172], lsb)
     assert bit == 2
     assert measured == pytest.approx(0.123e-3, abs=1e-9)
     assert ideal == pytest.approx(0.53779 - 172 * lsb)
