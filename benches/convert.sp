@@ -22,10 +22,10 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.z) v(xadc.y)
+save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.z) v(xadc.y) v(xadc.comp) v(xadc.latch_late)
 tran 1n 34u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.z) v(xadc.y)
+wrdata convert.txt v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.z) v(xadc.y) v(xadc.comp) v(xadc.latch_late)
 .endc
 .end

@@ -1,0 +1,429 @@
+asar8 datasheet
+===============
+
+asar8 is an 8-bit successive-approximation ADC hard macro for SKY130 (sky130A, sky130_fd_pr and
+sky130_fd_sc_hd). It converts a single-ended input from 0 to VREF at 200 kS/s from a 2 MHz clock,
+ten clock cycles a conversion. The transfer truncates, so the code is floor(VIN / LSB) with
+LSB = VREF / 256, which is 3.125 mV at the nominal VREF of 800 mV. It draws 27.8 uW while converting
+at the typical corner, and 1.06 uA in power-down at the fast corner, 1.98 V and 125 C.
+
+Inside the macro, a CMOS transmission gate samples VIN onto the top plate of a binary-weighted
+capacitor array (DAC2). A second, identical array (DAC1) holds its top plate at VREF/2 during the
+conversion, and a PMOS-input preamp with a dynamic latch compares the two top plates. A bias mirror
+takes its current from the IBIAS pin. The control logic is a shift register, a 3-bit counter and a
+sample flag decoded into the plate drives, with an 8-bit output register, 20 flip-flops in the RTL.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Name
+     - Direction
+     - Domain
+     - Description
+   * - VDD
+     - supply
+     - VDD
+     - 1.62 to 1.98 V. Supplies the comparator, the bias, the logic and the gate drivers of the
+       arrays and the sampling switch.
+   * - VSS
+     - supply
+     - VSS
+     - Ground of every block.
+   * - VREF
+     - input
+     - VREF
+     - Reference, 0.8 V. Drives the plates of both arrays and the n-wells of the PMOS switches that
+       conduct at VREF. It draws current only while plates switch.
+   * - VIN
+     - input
+     - VREF
+     - Analog input, 0 to VREF. The sampling switch connects it to DAC2 (about 23 pF) while the
+       converter tracks.
+   * - IBIAS
+     - input
+     - VDD
+     - Bias current, 4 uA sunk from the pin by your own current sink to VSS. The pin sits between
+       0.50 and 1.17 V over the corners. It is opened in power-down.
+   * - CLK
+     - input
+     - VDD
+     - Conversion clock, 2 MHz, 50 % duty.
+   * - PD
+     - input
+     - VDD
+     - Power-down, active high. It is asserted asynchronously and must be released synchronously
+       to CLK.
+   * - DATA7..DATA0
+     - output
+     - VDD
+     - Code, MSB in DATA7. It changes as EOC rises and holds for a whole conversion. It reads 0 in
+       power-down.
+   * - EOC
+     - output
+     - VDD
+     - High for one cycle after a new code loads. Read DATA at its falling edge. It is low in
+       power-down.
+
+Operating conditions
+--------------------
+
+The converter benches run under the conditions below. They drive VREF, VIN, CLK and PD through
+real source resistances, and sink IBIAS with an nfet_01v8 mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - VDD
+     - 1.62 to 1.98 V, 1.8 V typical
+   * - Temperature
+     - -40 to 125 C
+   * - VREF
+     - 0.8 V through 20 Ohm
+   * - VIN
+     - 0 to VREF through 1 kOhm
+   * - IBIAS
+     - 4 uA
+   * - CLK and PD
+     - 0 to VDD through 50 Ohm, 1 ns edges, CLK at 2 MHz with 50 % duty
+   * - DATA and EOC load
+     - one sky130_fd_sc_hd__inv_1 on each output
+
+The characteristics are given at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+
+Operation
+---------
+
+Conversion
+~~~~~~~~~~
+
+A conversion takes ten CLK cycles. For the first two the sampling switch is closed and DAC2 tracks
+VIN. The rising CLK edge that ends the second cycle opens the switch and samples VIN, two cycles after
+EOC rises. Eight trial cycles follow, one for each bit from DATA7 down. The comparator decides in the
+low half of each trial cycle and the logic takes the decision at the next rising edge. On the last
+rising edge the code loads into the output register and EOC rises, which also starts the next
+tracking phase. A code therefore appears on DATA eight cycles after the edge that sampled it, and
+stays there for ten cycles.
+
+VIN must have settled by the sampling edge. The converter tracks for 1 us at 2 MHz, and with a
+1 kOhm source the tracking error after 1 us is 0.019 LSB at slow_cold. Keep VIN between 0 and
+VREF. Below the first threshold (3.125 mV) the code is 0 and above the last (796.875 mV) it is 255.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+While PD is high, the bias mirror is off with the IBIAS pin opened, the latch is idle and every
+flip-flop is held in reset, so DATA reads 0 and EOC is low. CLK can keep running. The flip-flops
+have no synchronizer on PD, so you must release PD synchronously to CLK, ahead of a rising edge.
+Every bench releases it at a falling CLK edge, 250 ns (half a cycle) ahead of the next rising edge.
+No shorter setup was simulated.
+
+After release the first pass tracks VIN for seven cycles, so the first valid code arrives with the
+15th rising CLK edge counted from the release, and EOC never flags the reset code. The wake bench
+gives 15 cycles at every corner, after 100 us of power-down with DAC1's top plate started at 20 mV.
+From then on a code arrives every ten cycles.
+
+.. figure:: timing.png
+
+   Wake and the first two conversions (537.790 mV and 799.560 mV), from the record of
+   ``signoff sim signoff/asar8.toml convert --corner tt``, extracted core, logic as RTL in
+   d_cosim. The counts and the PD setup are read from the record by ``scripts/plot_datasheet.py``.
+
+The figure below shows one conversion inside the macro. Z is the top plate of DAC2 and Y that of
+DAC1. Y stays at ground while the converter tracks and rests at VREF/2 from the sampling edge on,
+while the binary search moves Z towards it. The latch fires in the low half of CLK in each trial
+cycle. Its clock passes through four kit delay cells, so that ``comp`` holds past the rising edge
+that captures it. The input of 537.790 mV
+lies 0.29 mV above the threshold of code 172, and the extracted core's systematic offset at tt
+(+0.28 mV) turns the bit 2 decision, which gives 171.
+
+.. figure:: conversion.png
+
+   One conversion of 537.790 mV from the same run. Each label gives the decision taken at the
+   rising CLK edge that ends its trial.
+
+Electrical characteristics
+--------------------------
+
+Min and max are the lowest and highest figure over tt, slow_cold and fast_hot, and typ is the figure
+at tt. A figure that was run at one corner alone stands in the column for that corner's side of the
+range, and the other cells are left blank. Each figure names its bench and its run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Run
+     - Command
+   * - sign-off
+     - ``signoff run signoff/asar8.toml`` of the revision in the README's results table
+   * - crossings
+     - ``make crossings``, whose figures at the signoff corners are in ``doc/crossings.rst``
+   * - analysis
+     - ``signoff sim analysis/asar8.toml decision --corner NAME`` (``doc/extracted.rst``)
+   * - block
+     - ``signoff sim signoff/asar8.toml BENCH --corner NAME -j 1`` at this revision, run for this
+       datasheet
+
+Every transistor figure is labelled with its view. "Extracted core" means the whole converter
+with the comparator core as Magic extracts it from its layout and every other block from its
+schematic, with junction areas and estimated wire loads. "Extracted core as load" means a block bench
+whose block is loaded by the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 7 9 9 7 10 32
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench, run and view
+   * - Code error on the six held inputs (537.790, 799.560, 617.310, 374.780, 143.500, 1.120 mV)
+     - 0
+     - 1
+     - 1
+     - codes
+     - at most 1
+     - convert, sign-off, extracted core
+   * - Rising CLK edges from PD release to the first valid code
+     - 15
+     - 15
+     - 15
+     - cycles
+     - at most 20
+     - wake, sign-off, extracted core
+   * - Gain error, array and sampling pedestal together
+     - -0.000
+     - +0.110
+     - +0.195
+     - %
+     - 0.2 (budget)
+     - dac_weight and switch_leak, crossings, extracted core as load
+   * - Comparator offset, systematic
+     - +0.108
+     - +0.276
+     - +0.489
+     - mV
+     - 1 (budget)
+     - match with no mismatch, crossings, extracted core
+   * - Comparator offset, sigma of 30 fixed-seed samples
+     - 3.70
+     - 3.81
+     - 3.88
+     - mV
+     - at most 4.7
+     - match, sign-off, extracted core
+   * - Sampling pedestal, VIN from 0 to 0.8 V
+     - -0.574
+     - -0.426 to +0.164
+     - +0.435
+     - mV
+     -
+     - switch_leak, crossings, extracted core as load
+   * - Tracking error after 1 us, 1 kOhm source
+     -
+     -
+     - 0.019
+     - LSB
+     - at most 0.1
+     - switch_ron at slow_cold, sign-off, extracted core as load
+   * - Sampling capacitance on VIN
+     - 20.1
+     - 23.3
+     - 26.7
+     - pF
+     -
+     - dac_weight (256 C_u / g - C_p), block, extracted core as load
+   * - Comparator decision delay at 1 mV overdrive
+     - 1.58
+     - 2.47
+     - 7.40
+     - ns
+     -
+     - decision, analysis, extracted core
+   * - Power from VDD and VREF while converting
+     -
+     - 27.8
+     -
+     - uW
+     - at most 120
+     - run, sign-off, extracted core, logic as kit cells
+   * - Power from VREF while converting
+     -
+     - 3.59
+     -
+     - uW
+     -
+     - run, block, extracted core, logic as kit cells
+   * - VREF current after the plates settle
+     -
+     - 0.018
+     -
+     - nA
+     - at most 10
+     - dac_levels, sign-off, extracted core as load
+   * - Current from VDD and VREF in power-down, CLK running
+     -
+     -
+     - 1.06
+     - uA
+     - at most 25
+     - sleep at fast_hot, sign-off, extracted core, logic as kit cells
+   * - IBIAS pin voltage at 4 uA
+     - 0.496
+     - 0.813
+     - 1.167
+     - V
+     -
+     - core_headroom, block, extracted core
+
+The slow_cold figure of the IBIAS pin is the one that sets your sink's compliance: it must keep
+sinking 4 uA with 0.5 V across it.
+
+The dynamic and linearity figures come from the real-number model, which converts records too long
+for a transistor run, and the logic's figures from the kit's OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 16 22
+
+   * - Parameter
+     - Limit
+     - Source
+     - Value
+   * - SNDR of a tone near fs/20, slow_cold at -40 C and at 125 C
+     - at least 44 dB
+     - model
+     - (to be measured)
+   * - SNDR of a tone near fs/20, tt
+     - 47 dB (stretch)
+     - model
+     - (to be measured)
+   * - Largest DNL magnitude from a ramp, tt, slow_cold and fast_hot
+     - at most 0.5 LSB
+     - model
+     - (to be measured)
+   * - Largest code difference between the model and the transistors, six held inputs
+     - at most 1 code
+     - model and extracted core
+     - (to be measured)
+   * - Flip-flops in the hardened netlist
+     - at most 20
+     - logic flow
+     - (to be measured)
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - logic flow
+     - (to be measured)
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - logic flow
+     - (to be measured)
+   * - Violations after detailed routing
+     - 0
+     - logic flow
+     - (to be measured)
+
+Power
+-----
+
+At tt the run bench gives 27.81 uW, 24.23 uW from VDD and 3.59 uW from VREF, averaged over two whole
+conversions of 537.790 mV after the first code (block run, extracted core, logic as kit cells). Most
+of it is the static bias, which flows whether or not the converter switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 52
+
+   * - Block
+     - Power
+     - Share
+     - How the share was found
+   * - Preamp tail
+     - 13.75 uW
+     - 49 %
+     - Tail current of 7.64 uA at the operating point with both inputs at VREF/2 (core_headroom at
+       tt, block run), times VDD.
+   * - Bias diode
+     - 7.20 uW
+     - 26 %
+     - The 4 uA sunk from IBIAS flows from VDD through the diode, times VDD. About 3.3 uW of it is
+       spent in your sink, since the pin sits at 0.81 V.
+   * - Array plates, from VREF
+     - 3.59 uW
+     - 13 %
+     - The run bench's VREF power, which the plate drivers draw.
+   * - Logic
+     - 1.7 uW
+     - 6 %
+     - Measured once on the schematic core, before the core was drawn, in a copy of the run bench
+       with a meter in the logic's supply.
+   * - Latch, latch clock delay cells, array and switch gate drivers
+     - 1.58 uW
+     - 6 %
+     - The rest of the VDD power, not measured alone.
+
+In power-down at fast_hot the sleep bench gives 1.06 uA from VDD and VREF with CLK running, of which the
+logic draws 0.69 uA (measured once on the schematic core, like the logic's run power). The rest is
+leakage of the other blocks, which were not metered one by one.
+
+Stability and start-up
+----------------------
+
+The macro contains no feedback amplifier and no self-biased block, so no stability or start-up
+analysis applies. The bias is a plain mirror of the current that your sink draws from the IBIAS pin:
+a PMOS diode whose gate sets the preamp tail, with no loop and a single operating point. The preamp's
+cross-coupled load is 5/6 the width of its diode load, so it adds gain (11.4 to 13.5 over the corners
+in core_headroom) without a second stable state. The latch regenerates by design and is reset every
+cycle.
+
+What is not verified
+--------------------
+
+- Only the comparator core is drawn. The sampling switch, both arrays, the bias, the delay cells and
+  the logic are simulated from their schematics, and the wiring between blocks is estimated as fixed
+  loads (4 fF on Z and Y, 3 fF on ``comp`` and the latch clock, 5 fF on the sample, reset and bias
+  lines). The macro's outline and pin placement are not fixed yet.
+- The logic runs as RTL in d_cosim in the convert and wake benches and as its Yosys netlist of kit
+  cells in the run, hold and sleep benches. It has not been placed or routed, so its routed
+  parasitics and its delays from CLK to DATA and EOC are not simulated.
+- ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+  transistor figure above is noiseless, and the comparator's noise in the model is an estimate from
+  ``.noise``.
+- The extracted core carries capacitance only, with no wire resistance.
+- The comparator offset sigma rests on 30 fixed-seed samples at each corner.
+- The figures at the crossings of the supply and temperature range (fast and hot at 1.62 V, slow
+  and hot, passives against transistors) are block benches and convert alone, in
+  ``doc/crossings.rst``.
