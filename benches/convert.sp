@@ -4,7 +4,7 @@ convert six held inputs in one transient
 .include $ROOT/benches/sar_logic_cosim.inc
 .include $ROOT/benches/source.inc
 
-* Power-down released at 1 us, a quarter cycle ahead of a rising edge
+* Power-down released at 1 us, half a cycle ahead of a rising edge
 vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pd_src pd 50
 

@@ -4,7 +4,7 @@ run power over two conversions
 .include $ROOT/spice/sar_logic.spice
 .include $ROOT/benches/source.inc
 
-* Power-down released at 0.5 us, a quarter cycle ahead of a rising edge
+* Power-down released at 0.5 us, half a cycle ahead of a rising edge
 vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pd_src pd 50
 

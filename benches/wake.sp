@@ -4,7 +4,7 @@ wake from power-down with a held input
 .include $ROOT/benches/sar_logic_cosim.inc
 .include $ROOT/benches/source.inc
 
-* Power-down for 100 us, released a quarter cycle ahead of a rising edge
+* Power-down for 100 us, released half a cycle ahead of a rising edge
 vpd pd_src 0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
 rpd pd_src pd 50
 

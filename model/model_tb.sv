@@ -29,7 +29,7 @@ module model_tb;
       .eoc(eoc)
   );
 
-  // Clock at 2 MHz, first rising edge at a quarter period
+  // Clock at 2 MHz, first rising edge at half a period
   initial #(PERIOD_NS / 2) forever #(PERIOD_NS / 2) clk = ~clk;
 
   // Read the next input, or count the inputs out
@@ -45,7 +45,7 @@ module model_tb;
     end
   endtask
 
-  // Open the files and release power-down a quarter cycle ahead of a rising edge
+  // Open the files and release power-down half a cycle ahead of a rising edge
   initial begin
     if (!$value$plusargs("inputs=%s", inputs_path)) $fatal(1, "no +inputs=PATH given");
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "no +codes=PATH given");

@@ -1,0 +1,164 @@
+"""Real-number model runs: a tone, a ramp and the six held inputs, with block parameters of the same corner."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from meas import capture, linearity, spectrum
+
+MODEL_SOURCES = ("rtl/sar_logic.sv", "model/asar8_model.sv", "model/model_tb.sv")
+
+# Tone: coherent, an odd number of cycles near fs/20, at -0.5 dBFS about VREF/2
+TONE_RECORD = 4096
+TONE_CYCLES = 205
+TONE_DBFS = -0.5
+TONE_PHASE = 0.3
+
+# Ramp: about 60 conversions a code, overdriving both ends by 20 mV
+RAMP_RECORD = 16384
+RAMP_OVERDRIVE_V = 0.02
+
+
+class ModelError(RuntimeError):
+    """A model or block run that failed or gave no usable result."""
+
+
+def tone_inputs(vref, record=TONE_RECORD, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
+    """VIN at each sampling instant of a coherent tone centred on VREF/2."""
+    amplitude = vref / 2 * 10 ** (dbfs / 20)
+    index = np.arange(record)
+    return vref / 2 + amplitude * np.sin(2 * np.pi * cycles * index / record + TONE_PHASE)
+
+
+def ramp_inputs(vref, record=RAMP_RECORD, overdrive=RAMP_OVERDRIVE_V):
+    """VIN at each sampling instant of a slow ramp across the range."""
+    return np.linspace(-overdrive, vref + overdrive, record)
+
+
+def read_codes(path, expected):
+    """Read a column of codes and check its length and range."""
+    if not os.path.isfile(path):
+        raise ModelError(f"codes file {path} does not exist")
+    try:
+        codes = np.loadtxt(path, dtype=int, ndmin=1)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if len(codes) != expected:
+        raise ModelError(f"{path} holds {len(codes)} codes, {expected} expected")
+    if codes.min() < 0 or codes.max() > 255:
+        raise ModelError(f"{path}: code outside 0..255")
+    return codes
+
+
+def run_model(directory, parameters, inputs, name, seed):
+    """Compile the model with the control logic and convert the given inputs."""
+    image = os.path.join(directory, "asar8_model.vvp")
+    inputs_path = os.path.join(directory, f"{name}_inputs.txt")
+    codes_path = os.path.join(directory, f"{name}_codes.txt")
+    np.savetxt(inputs_path, inputs, fmt="%.9f")
+    if os.path.exists(codes_path):
+        os.remove(codes_path)
+
+    # Compile from the sources, so that a patched copy is what runs
+    print(f"compiling the model into {image}", file=sys.stderr)
+    subprocess.run(["iverilog", "-g2012", "-o", image, *MODEL_SOURCES], check=True)
+
+    print(f"converting {len(inputs)} inputs ({name}, seed {seed})", file=sys.stderr)
+    result = subprocess.run(
+        ["vvp", "-n", image, f"+parameters={parameters}", f"+inputs={inputs_path}",
+         f"+codes={codes_path}", f"+seed={seed}"],
+        capture_output=True, text=True)
+    sys.stderr.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelError(f"model run {name} failed with status {result.returncode}")
+    return read_codes(codes_path, len(inputs))
+
+
+def run_blocks(directory):
+    """Run the block simulations of this corner and sample; return the parameter file."""
+    parameters = os.path.join(directory, "model_parameters.txt")
+    if os.path.exists(parameters):
+        os.remove(parameters)
+    print("running the block simulations", file=sys.stderr)
+    result = subprocess.run([sys.executable, "-m", "meas.blocks", "--output", parameters])
+    if result.returncode != 0 or not os.path.isfile(parameters):
+        raise ModelError(f"block runs failed with status {result.returncode}")
+    return parameters
+
+
+def run_transistors(directory, root):
+    """Run the convert deck on the transistor converter and capture its codes."""
+    deck = os.path.join(root, "benches", "convert.sp")
+    with open(deck) as handle:
+        lines = handle.read().replace("$ROOT", root).splitlines()
+
+    # Put the corner's header and the cells after the title line
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines[1:1] = [f".include {header}", f".include {netlist}"]
+    local = os.path.join(directory, "convert.sp")
+    with open(local, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+    print("running the transistor converter", file=sys.stderr)
+    with open(os.path.join(directory, "convert.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed on the convert deck with status {result.returncode}")
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = capture.read_record(os.path.join(directory, "convert.txt"), ("eoc",) + capture.DATA_COLUMNS)
+    codes = [code for _, code in capture.codes_at_eoc(record, vdd)]
+    if len(codes) < len(capture.EXPECTED_CODES):
+        raise ModelError(f"the transistor converter gave {len(codes)} codes, {len(capture.EXPECTED_CODES)} expected")
+    return codes[:len(capture.EXPECTED_CODES)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("digitize", "ramp", "agree"))
+    args = parser.parse_args(argv)
+
+    directory = os.environ["SIGNOFF_DIR"]
+    root = os.getcwd()
+    vref = float(os.environ["SIGNOFF_VREF"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    try:
+        parameters = run_blocks(directory)
+        if args.bench == "digitize":
+            codes = run_model(directory, parameters, tone_inputs(vref), "tone", seed)
+            figures = spectrum.tone_figures(codes, TONE_CYCLES)
+            print(f"sndr_db = {figures['sndr_db']:.3f}")
+            print(f"sfdr_db = {figures['sfdr_db']:.3f}")
+            print(f"enob = {figures['enob']:.3f}")
+        elif args.bench == "ramp":
+            codes = run_model(directory, parameters, ramp_inputs(vref), "ramp", seed)
+            inner, dnl, inl = linearity.dnl_inl(codes)
+            dnl_max, dnl_code = linearity.worst(inner, dnl)
+            inl_max, inl_code = linearity.worst(inner, inl)
+            print(f"dnl_max_lsb = {dnl_max:.4f}")
+            print(f"dnl_max_code = {dnl_code}")
+            print(f"inl_max_lsb = {inl_max:.4f}")
+            print(f"inl_max_code = {inl_code}")
+        else:
+            held = np.array(capture.HELD_INPUTS_MV) / 1000
+            model_codes = run_model(directory, parameters, held, "held", seed)
+            transistor_codes = run_transistors(directory, root)
+            for number, (model_code, transistor_code) in enumerate(zip(model_codes, transistor_codes), start=1):
+                print(f"model_code_{number} = {model_code}")
+                print(f"transistor_code_{number} = {transistor_code}")
+            difference = max(abs(int(a) - int(b)) for a, b in zip(model_codes, transistor_codes))
+            print(f"code_diff_max = {difference}")
+    except (ModelError, capture.RecordError, subprocess.CalledProcessError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
