@@ -90,11 +90,25 @@ def run_blocks(directory):
     return parameters
 
 
+def expand_deck(path, root):
+    """Lines of a deck or included file, with $ROOT resolved and the project's own includes put in place."""
+    if not os.path.isfile(path):
+        raise ModelError(f"deck or included file {path} does not exist")
+    with open(path) as handle:
+        lines = handle.read().replace("$ROOT", root).splitlines()
+    expanded = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(root + os.sep):
+            expanded += expand_deck(fields[1], root)
+        else:
+            expanded.append(line)
+    return expanded
+
+
 def run_transistors(directory, root):
     """Run the convert deck on the transistor converter and capture its codes."""
-    deck = os.path.join(root, "benches", "convert.sp")
-    with open(deck) as handle:
-        lines = handle.read().replace("$ROOT", root).splitlines()
+    lines = expand_deck(os.path.join(root, "benches", "convert.sp"), root)
 
     # Put the corner's header and the cells after the title line
     header = os.environ["SIGNOFF_HEADER"]
