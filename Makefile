@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all tables dac layout plot test pytest signoff pending clean crossings
+.PHONY: all tables dac layout plot datasheet-plots test pytest signoff pending clean crossings
 
 all: logic-cosim spice/sar_logic.spice spice/dac_array.spice layout
 
@@ -26,6 +26,22 @@ plot: doc/core_layout.png
 
 doc/core_layout.png: build/gds/core.gds scripts/plot_core.py
 	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $< --output $@
+
+# Remake the datasheet's plots from nominal runs at tt: the converter on transistors,
+# the model's ramp and tone
+PLOT_RUNS := build/plots
+
+datasheet-plots: all
+	signoff sim signoff/asar8.toml convert --corner tt -j 1 --out $(PLOT_RUNS)/convert
+	signoff sim signoff/asar8.toml ramp --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/ramp
+	signoff sim signoff/asar8.toml digitize --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/digitize
+	$(PYTHON) scripts/plot_datasheet.py \
+		--convert $(PLOT_RUNS)/convert/spec/convert/tt/convert.txt \
+		--convert-run "convert at tt, extracted core, other blocks schematic" \
+		--ramp $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_inputs.txt $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_codes.txt \
+		--ramp-run "ramp at tt, model, no mismatch" \
+		--tone $(PLOT_RUNS)/digitize/spec/digitize/tt/tone_codes.txt --cycles 205 \
+		--tone-run "digitize at tt, model, no mismatch"
 
 # Rebuild the sizing tables from ngspice sweeps
 tables:

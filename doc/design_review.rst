@@ -46,12 +46,12 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - The plan took 0.47 %·um for the cap_mim_m3_1 mismatch, where the kit's older model file draws 2.8 %·um. At a 20 fF unit the MSB weight would scatter by 0.15 LSB.
      - The unit is 91 fF (cap_mim_m3_1, 6.6 x 6.6 um), which also keeps it above the top-plate parasitic.
-     - ``dac_weight`` at tt, 30 fixed-seed samples, run on the schematic core before it was drawn: MSB weight sigma 0.010 LSB. The models that sign-off loads (``libs.tech/combined``) draw 0.47 %·um, so this figure follows the plan's old constant. Scaled to 2.8 %·um it is 0.060 LSB, inside 0.1 LSB. ramp comes with the model.
+     - ``dac_weight`` at tt, 30 fixed-seed samples, run on the schematic core before it was drawn: MSB weight sigma 0.010 LSB. The models that sign-off loads (``libs.tech/combined``) draw 0.47 %·um, so this figure follows the plan's old constant. Scaled to 2.8 %·um it is 0.060 LSB, inside 0.1 LSB. ``ramp`` (model, 8 fixed-seed samples, each unit its own draw at 0.47 %·um): largest DNL 0.114, 0.114 and 0.118 LSB at tt, slow_cold and fast_hot (limit 0.5 LSB). ``doc/model.rst`` states what 2.8 %·um would give.
    * - R8
      - minor
      - The plan's gain term C_T / (C_T + C_p) is wrong once the termination is in C_T and would move the model's codes by one.
      - The step weight is g = 256 C_u / (C_T + C_p), and the model is to take g from the measured array.
-     - ``dac_weight`` with the extracted core as load (``make crossings``): gain error +0.036 % at tt, -0.040 % at slow_cold and +0.068 % at fast_hot, C_p = 72.3 fF on a 91.1 fF unit at tt and 69.6 fF on 78.8 fF at fast_hot. agree comes with the model.
+     - ``dac_weight`` with the extracted core as load (``make crossings``): gain error +0.036 % at tt, -0.040 % at slow_cold and +0.068 % at fast_hot, C_p = 72.3 fF on a 91.1 fF unit at tt and 69.6 fF on 78.8 fF at fast_hot. The model takes each group's weight from its ``arrays`` block run, and ``agree`` gives the transistors' six codes exactly at every corner.
    * - R9
      - minor
      - ``reset_ref`` was asserted only in a state that the first pass after power-down skips, so Y floated through power-down and could cost the first code.
@@ -81,9 +81,9 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - The sampling pedestal depends on VIN, so a model without it can miss agree near a code threshold.
      - The model is to take the pedestal against VIN from a block run of the switch and array at the same corner.
-     - ``switch_leak`` at nine inputs (``make crossings``): -0.43 to +0.16 mV at tt, -0.30 to +0.02 mV at slow_cold, -0.57 to +0.43 mV at fast_hot for VIN from 0 to 0.8 V, a gain error of +0.074, +0.040 and +0.126 %. agree comes with the model.
+     - ``switch_leak`` at nine inputs (``make crossings``): -0.43 to +0.16 mV at tt, -0.30 to +0.02 mV at slow_cold, -0.57 to +0.43 mV at fast_hot for VIN from 0 to 0.8 V, a gain error of +0.074, +0.040 and +0.126 %. The model takes the pedestal at nine inputs from its ``arrays`` block run, taken near Y where the decisions fall (+0.12 to +0.62 mV at tt, -0.08 to +0.69 mV at slow_cold, +0.09 to +0.36 mV at fast_hot, DAC1's MSB kick included). ``agree`` at every corner: 0 codes apart, including 537.790 mV, which gives 171 at tt and slow_cold and 172 at fast_hot in both.
    * - C4
      - minor
      - The MSB group's weight differs from 128 g by a fraction of an LSB at the extremes, a systematic DNL at mid-scale.
      - The model is to take every group's weight from the block run; the ramp and the datasheet show it.
-     - ``dac_weight`` with the extracted core as load (``make crossings``): MSB group 127.94 LSB at tt, 128.13 at slow_cold and 127.78 at fast_hot. ramp and the datasheet's DNL plot come with the model.
+     - ``dac_weight`` with the extracted core as load (``make crossings``): MSB group 127.94 LSB at tt, 128.13 at slow_cold and 127.78 at fast_hot. That bench swings Z from VREF/2 to ground, where the top plate's load is larger. The model's ``arrays`` block run takes the MSB as the carry step from 8'h80 to 8'h7F with Z within 1 LSB of Y, which sets the width of code 128 in the converter: within 0.01 LSB of the lower bits' sum at every corner, so the case does not show as a mid-scale DNL. ``ramp``: largest DNL 0.114 to 0.118 LSB over the corners, at no fixed code (``doc/model.rst``, datasheet DNL plot).
