@@ -312,8 +312,10 @@ whose block is loaded by the extracted core.
 The slow_cold figure of the IBIAS pin is the one that sets your sink's compliance: it must keep
 sinking 4 uA with 0.5 V across it.
 
-The dynamic and linearity figures come from the real-number model, which converts records too long
-for a transistor run, and the logic's figures from the kit's OpenROAD flow.
+The dynamic and linearity figures come from the real-number model (``doc/model.rst``), which converts
+records too long for a transistor run. Its parameters come from block runs of the same corner and
+mismatch sample, with the core extracted, and each mismatch row takes 8 fixed-seed samples. The
+logic's figures come from the kit's OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -323,22 +325,22 @@ for a transistor run, and the logic's figures from the kit's OpenROAD flow.
      - Limit
      - Source
      - Value
-   * - SNDR of a tone near fs/20, slow_cold at -40 C and at 125 C
+   * - SNDR of a tone near fs/20 (10.0 kHz, -0.5 dBFS), slow_cold at -40 C and at 125 C
      - at least 44 dB
-     - model
-     - (to be measured)
-   * - SNDR of a tone near fs/20, tt
+     - model, digitize
+     - 49.22 dB worst of 16 runs
+   * - SNDR of the same tone, tt
      - 47 dB (stretch)
-     - model
-     - (to be measured)
+     - model, digitize
+     - 49.28 dB worst of 8 runs
    * - Largest DNL magnitude from a ramp, tt, slow_cold and fast_hot
      - at most 0.5 LSB
-     - model
-     - (to be measured)
-   * - Largest code difference between the model and the transistors, six held inputs
+     - model, ramp
+     - 0.114, 0.114, 0.118 LSB
+   * - Largest code difference between the model and the transistors, six held inputs, every corner
      - at most 1 code
-     - model and extracted core
-     - (to be measured)
+     - model and extracted core, agree
+     - 0 codes
    * - Flip-flops in the hardened netlist
      - at most 20
      - logic flow
@@ -355,6 +357,28 @@ for a transistor run, and the logic's figures from the kit's OpenROAD flow.
      - 0
      - logic flow
      - (to be measured)
+
+The transfer and its DNL below are from one nominal ramp at tt, and the spectrum from one nominal
+tone at tt (``make datasheet-plots``). The DNL stays within 0.12 LSB in every ramp run, and no code
+shows the mid-scale step that the MSB weight measured alone would suggest (``doc/model.rst``).
+
+.. figure:: ramp.png
+
+   Transfer, DNL and INL of a ramp of 16,384 samples from -20 mV to 820 mV, model at tt with no
+   mismatch.
+
+.. figure:: spectrum.png
+
+   Spectrum of a 10.0 kHz tone at -0.5 dBFS, 4,096 samples, model at tt with no mismatch. An ideal
+   8-bit quantiser gives 49.5 dB on this tone.
+
+The mismatch samples draw each cap_mim_m3_1 unit of both arrays from the kit's model in
+``libs.tech/combined``, whose mismatch coefficient ``sw_mm_cmim`` is 0.47 %·um, so sigma(C)/C is
+0.070 % for the 6.6 x 6.6 um unit. The other figure in the kit's files, a spread of 2.7 % on the
+capacitance per area (``sw_cap_mim_ca``), moves every capacitor together and sets the sampling
+capacitance, not the linearity. Taken as a mismatch of 2.8 %·um, as older model files of the kit
+give it, each unit would scatter by 0.41 % and the width of code 128 by 0.066 LSB (sigma), which
+keeps the DNL well inside 0.5 LSB. That figure is computed and was not simulated.
 
 Power
 -----
