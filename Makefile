@@ -5,11 +5,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all tables dac layout plot datasheet-plots test pytest signoff pending clean crossings
+.PHONY: all flow tables dac layout plot datasheet-plots test pytest signoff pending clean crossings
 
-all: logic-cosim spice/sar_logic.spice spice/dac_array.spice layout
+all: logic-cosim flow spice/sar_logic.spice spice/dac_array.spice layout
 
 include logic.mk
+
+# Place and route the control logic into build/flow
+flow: $(LOGIC_ROUTED)/6_final.v
 
 # Regenerate the DAC array netlist
 spice/dac_array.spice: scripts/gen_dac_array.py
@@ -21,11 +24,14 @@ layout: build/gds/core.gds
 build/gds/core.gds: scripts/draw_core.py
 	$(PYTHON) scripts/draw_core.py --output $@
 
-# Plot the core layout for the documents, with KLayout's Python
-plot: doc/core_layout.png
+# Plot the core and the routed logic for the documents, with KLayout's Python
+plot: doc/core_layout.png doc/logic_layout.png
 
 doc/core_layout.png: build/gds/core.gds scripts/plot_core.py
 	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $< --output $@
+
+doc/logic_layout.png: $(LOGIC_ROUTED)/6_final.v scripts/plot_core.py
+	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $(LOGIC_ROUTED)/6_final.gds --output $@ --width 480 --no-text
 
 # Remake the datasheet's plots from nominal runs at tt: the converter on transistors,
 # the model's ramp and tone

@@ -4,14 +4,15 @@ asar8 datasheet
 asar8 is an 8-bit successive-approximation ADC hard macro for SKY130 (sky130A, sky130_fd_pr and
 sky130_fd_sc_hd). It converts a single-ended input from 0 to VREF at 200 kS/s from a 2 MHz clock,
 ten clock cycles a conversion. The transfer truncates, so the code is floor(VIN / LSB) with
-LSB = VREF / 256, which is 3.125 mV at the nominal VREF of 800 mV. It draws 27.8 uW while converting
-at the typical corner, and 1.06 uA in power-down at the fast corner, 1.98 V and 125 C.
+LSB = VREF / 256, which is 3.125 mV at the nominal VREF of 800 mV. It draws 28.5 uW while converting
+at the typical corner, and 1.49 uA in power-down at the fast corner, 1.98 V and 125 C.
 
 Inside the macro, a CMOS transmission gate samples VIN onto the top plate of a binary-weighted
 capacitor array (DAC2). A second, identical array (DAC1) holds its top plate at VREF/2 during the
 conversion, and a PMOS-input preamp with a dynamic latch compares the two top plates. A bias mirror
 takes its current from the IBIAS pin. The control logic is a shift register, a 3-bit counter and a
-sample flag decoded into the plate drives, with an 8-bit output register, 20 flip-flops in the RTL.
+sample flag decoded into the plate drives, with an 8-bit output register: 19 flip-flops and 100
+logic cells of sky130_fd_sc_hd, placed and routed with the kit's OpenROAD flow.
 
 Pins
 ----
@@ -275,14 +276,14 @@ whose block is loaded by the extracted core.
      - decision, analysis, extracted core
    * - Power from VDD and VREF while converting
      -
-     - 27.8
+     - 28.5
      -
      - uW
      - at most 120
      - run, sign-off, extracted core, logic as kit cells
    * - Power from VREF while converting
      -
-     - 3.59
+     - 3.56
      -
      - uW
      -
@@ -297,7 +298,7 @@ whose block is loaded by the extracted core.
    * - Current from VDD and VREF in power-down, CLK running
      -
      -
-     - 1.06
+     - 1.49
      - uA
      - at most 25
      - sleep at fast_hot, sign-off, extracted core, logic as kit cells
@@ -315,7 +316,9 @@ sinking 4 uA with 0.5 V across it.
 The dynamic and linearity figures come from the real-number model (``doc/model.rst``), which converts
 records too long for a transistor run. Its parameters come from block runs of the same corner and
 mismatch sample, with the core extracted, and each mismatch row takes 8 fixed-seed samples. The
-logic's figures come from the kit's OpenROAD flow.
+logic's figures come from the kit's OpenROAD flow and OpenSTA on the routed netlist with its
+parasitics, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners with a
+5 % derate (``doc/logic.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -343,20 +346,50 @@ logic's figures come from the kit's OpenROAD flow.
      - 0 codes
    * - Flip-flops in the hardened netlist
      - at most 20
-     - logic flow
-     - (to be measured)
+     - routed netlist, flow
+     - 19
    * - Worst setup slack, slow and fast corners, 5 % derate
      - at least 0 ns
-     - logic flow
-     - (to be measured)
+     - OpenSTA, flow
+     - 43.888 ns (slow)
    * - Worst hold slack, slow and fast corners, 5 % derate
      - at least 0 ns
-     - logic flow
-     - (to be measured)
+     - OpenSTA, flow
+     - 0.233 ns (fast, CLK to the latch clock)
    * - Violations after detailed routing
      - 0
-     - logic flow
-     - (to be measured)
+     - router, flow
+     - 0
+   * - Cycles where the routed netlist differs from the RTL on the logic bench
+     - 0
+     - routed netlist, gates
+     - 0 of 5,797 half cycles
+   * - Failed checks of the logic bench, and outputs unknown after reset
+     - 0
+     - RTL, logic
+     - 0 of 55,352, and 0
+
+The outputs change after the rising CLK edge at the macro's pin as below (``flow`` bench's OpenSTA
+logs, routed netlist with its parasitics, 10 fF on each output). The first figure is the earliest
+change at the fast corner, the second the latest at the slow corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Earliest change
+     - Latest settled
+   * - DATA7..DATA0
+     - 0.57 ns
+     - 1.88 ns
+   * - EOC
+     - 0.78 ns
+     - 3.74 ns
+
+So DATA is stable from 1.88 ns after the edge that raises EOC for ten cycles, and EOC has settled
+496 ns ahead of the next rising edge. A register that captures them at a rising edge of CLK holds
+safely as long as its clock arrives no more than 0.57 ns, less its own hold time, after CLK at the
+macro's pin.
 
 The transfer and its DNL below are from one nominal ramp at tt, and the spectrum from one nominal
 tone at tt (``make datasheet-plots``). The DNL stays within 0.12 LSB in every ramp run, and no code
@@ -383,7 +416,7 @@ keeps the DNL well inside 0.5 LSB. That figure is computed and was not simulated
 Power
 -----
 
-At tt the run bench gives 27.81 uW, 24.23 uW from VDD and 3.59 uW from VREF, averaged over two whole
+At tt the run bench gives 28.51 uW, 24.96 uW from VDD and 3.56 uW from VREF, averaged over two whole
 conversions of 537.790 mV after the first code (block run, extracted core, logic as kit cells). Most
 of it is the static bias, which flows whether or not the converter switches.
 
@@ -397,31 +430,34 @@ of it is the static bias, which flows whether or not the converter switches.
      - How the share was found
    * - Preamp tail
      - 13.75 uW
-     - 49 %
+     - 48 %
      - Tail current of 7.64 uA at the operating point with both inputs at VREF/2 (core_headroom at
        tt, block run), times VDD.
    * - Bias diode
      - 7.20 uW
-     - 26 %
+     - 25 %
      - The 4 uA sunk from IBIAS flows from VDD through the diode, times VDD. About 3.3 uW of it is
        spent in your sink, since the pin sits at 0.81 V.
    * - Array plates, from VREF
-     - 3.59 uW
-     - 13 %
+     - 3.56 uW
+     - 12 %
      - The run bench's VREF power, which the plate drivers draw.
    * - Logic
-     - 1.7 uW
-     - 6 %
-     - Measured once on the schematic core, before the core was drawn, in a copy of the run bench
-       with a meter in the logic's supply.
+     - 2.46 uW
+     - 9 %
+     - A copy of the run bench at tt with a meter in the logic's supply, routed netlist as kit
+       cells, extracted core, run for this datasheet.
    * - Latch, latch clock delay cells, array and switch gate drivers
-     - 1.58 uW
-     - 6 %
+     - 1.55 uW
+     - 5 %
      - The rest of the VDD power, not measured alone.
 
-In power-down at fast_hot the sleep bench gives 1.06 uA from VDD and VREF with CLK running, of which the
-logic draws 0.69 uA (measured once on the schematic core, like the logic's run power). The rest is
-leakage of the other blocks, which were not metered one by one.
+In power-down at fast_hot the sleep bench gives 1.49 uA from VDD and VREF with CLK running, of which the
+logic draws 1.11 uA (a copy of the sleep bench with the same meter). The rest is leakage of the other
+blocks, which were not metered one by one. The logic's share grew from 1.7 uW and 0.69 uA with its
+netlist from Yosys alone to 2.46 uW and 1.11 uA once placed and routed. The routed netlist has ten
+more cells, among them the clock tree's six clkbuf_4 and three buffers from timing repair; what each
+draws was not metered.
 
 Stability and start-up
 ----------------------
@@ -433,16 +469,31 @@ cross-coupled load is 5/6 the width of its diode load, so it adds gain (11.4 to 
 in core_headroom) without a second stable state. The latch regenerates by design and is reset every
 cycle.
 
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The comparator core, 25.6 x 62.5 um (``make plot``): loads and cross pair at the bottom, the
+   common-centroid input pair with its dummies, the tail, then the latch, inside a guard ring.
+   ``signoff run signoff/core.toml`` runs Magic and KLayout DRC, netgen LVS and extraction on it.
+
+.. figure:: logic_layout.png
+
+   The control logic as routed by the kit's OpenROAD flow, 48 x 48 um (``make plot``, from
+   ``make flow``'s 6_final.gds).
+
 What is not verified
 --------------------
 
-- Only the comparator core is drawn. The sampling switch, both arrays, the bias, the delay cells and
-  the logic are simulated from their schematics, and the wiring between blocks is estimated as fixed
-  loads (4 fF on Z and Y, 3 fF on ``comp`` and the latch clock, 5 fF on the sample, reset and bias
-  lines). The macro's outline and pin placement are not fixed yet.
-- The logic runs as RTL in d_cosim in the convert and wake benches and as its Yosys netlist of kit
-  cells in the run, hold and sleep benches. It has not been placed or routed, so its routed
-  parasitics and its delays from CLK to DATA and EOC are not simulated.
+- Only the comparator core and the control logic are laid out, each alone. The sampling switch, both
+  arrays, the bias and the delay cells are simulated from their schematics, and the wiring between
+  blocks is estimated as fixed loads (4 fF on Z and Y, 3 fF on ``comp`` and the latch clock, 5 fF on
+  the sample, reset and bias lines). The macro's outline and pin placement are not fixed yet.
+- The logic runs as RTL in d_cosim in the convert and wake benches and as its routed netlist of kit
+  cells, without its wire parasitics, in the run, hold and sleep benches. Its routed parasitics enter
+  only OpenSTA's figures. The kit's own DRC and LVS were not run on the routed logic; detailed
+  routing reports no violation.
 - ngspice has no periodic noise analysis and its devices are silent in a transient, so every
   transistor figure above is noiseless, and the comparator's noise in the model is an estimate from
   ``.noise``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and a second reading of the plan added one case (H1). The first cut was then read as netlists and as waveforms, which added C1 to C4. The table keeps each fault in the project's own words, the fix taken and the bench that shows it. Every figure below comes from the run named beside it, with the comparator core extracted from its layout and the other blocks from their schematics, unless it says schematic. The ``signoff run`` figures are from one ``signoff run signoff/asar8.toml`` of this revision; the ``make crossings`` figures are in ``doc/crossings.rst``. Findings whose bench belongs to a later part say so, and that part stands in ``signoff/pending``.
+The plan was reviewed against the specification before any circuit was drawn, and a second reading of the plan added one case (H1). The first cut was then read as netlists and as waveforms, which added C1 to C4. The table keeps each fault in the project's own words, the fix taken and the bench that shows it. Every figure below comes from the run named beside it, with the comparator core extracted from its layout and the other blocks from their schematics, unless it says schematic. The ``signoff run`` figures are from one ``signoff run signoff/asar8.toml`` of this revision; the ``make crossings`` figures are in ``doc/crossings.rst``. The logic rows come from the ``logic``, ``gates`` and ``flow`` benches of the same run (``doc/logic.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -31,17 +31,17 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - serious
      - For VIN = 799.56 mV the shift register reads 8'hFF both in the sample cycle and in the last trial, so a decode of S and K alone gets one of them wrong and lifts Z by 127 LSB.
      - The gate network decodes S, K and F, and F = 1 forces the MSB drive.
-     - ``convert`` at tt (``signoff run``): 799.56 mV gives 255 and 537.79 mV gives 171, which its residual and the core's +0.28 mV systematic offset explain (``doc/extracted.rst``); 172 on the schematic. The logic bench (ref = 8'h80 in every F = 1 cycle) is not built yet.
+     - ``convert`` at tt (``signoff run``): 799.56 mV gives 255 and 537.79 mV gives 171, which its residual and the core's +0.28 mV systematic offset explain (``doc/extracted.rst``); 172 on the schematic. ``logic`` (RTL around the model, ``signoff run``): ref = 8'h80 and gnd = 8'h7F checked 20 ns after every clock edge of every F = 1 cycle, and every code from 0 to 255 converted, 0 failed checks of 55,352 (row logic_bench); ``gates``: the routed netlist gives the RTL's outputs in all 5,797 half cycles (row gate_level).
    * - R5
      - serious
      - At fast_hot the latch resets on the same rising edge at which the flip-flops capture ``comp``. The d_cosim bridges add about 1 ns and hide the race.
-     - Four chained sky130_fd_sc_hd__dlygate4sd3_1 on the latch clock. The flow's minimum input delay on ``comp`` is to be the hold measured with the logic as kit cells.
-     - ``hold`` at fast_hot (logic as kit cells, no bridges, ``signoff run``): ``comp`` held 1.74 ns after the rising CLK edge at the pin, 1.31 ns with the schematic core (row ``comp_hold``, at least 1 ns), every code within one of 172 (row ``run_codes``). One delay cell gave 0.38 ns and a wrong code (``doc/failures/comp_hold.rst``). hold_slack comes with the flow.
+     - Four chained sky130_fd_sc_hd__dlygate4sd3_1 on the latch clock. The flow's minimum input delay on ``comp`` is the hold measured with the routed logic as kit cells and the extracted core at fast_hot, 1.95 ns (``flow/constraint.sdc``).
+     - ``hold`` at fast_hot (logic as kit cells, no bridges, ``signoff run``): ``comp`` held 1.95 ns after the rising CLK edge at the pin with the routed logic, 1.51 ns with the schematic core, 1.74 ns and 1.31 ns with the earlier Yosys netlist (row ``comp_hold``, at least 1 ns), every code within one of 172 (row ``run_codes``). One delay cell gave 0.38 ns and a wrong code (``doc/failures/comp_hold.rst``). ``flow``: worst hold slack 0.233 ns at fast (row hold_slack), and 1.712 ns from ``comp``, so its hold needs about 0.24 ns.
    * - R6
      - serious
      - In d_cosim the logic draws no supply current, so run power leaves out the logic and sleep current leaves out its leakage.
-     - The run and sleep benches use the logic as its Yosys netlist typed out as kit cells (``spice/sar_logic.spice``).
-     - ``run`` at tt (``signoff run``): 27.8 uW in all. ``sleep`` at fast_hot: 1.06 uA. Of these the logic took 1.7 uW and 0.69 uA, measured once on the schematic core in copies of the benches with a meter in the logic supply.
+     - The run, hold and sleep benches use the logic as its routed netlist from the kit's OpenROAD flow, typed out as kit cells (``spice/sar_logic.spice``).
+     - ``run`` at tt (``signoff run``): 28.5 uW in all. ``sleep`` at fast_hot: 1.49 uA. Of these the routed logic takes 2.46 uW and 1.11 uA, measured once with the extracted core in copies of the benches with a meter in the logic supply (1.7 uW and 0.69 uA with the earlier Yosys netlist).
    * - R7
      - minor
      - The plan took 0.47 %·um for the cap_mim_m3_1 mismatch, where the kit's older model file draws 2.8 %·um. At a 20 fF unit the MSB weight would scatter by 0.15 LSB.
@@ -61,12 +61,12 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - The plan's CPU times for the benches the rows imply came to 16 to 36 minutes on 8 cores, over the 30-minute aim.
      - A CPU-time budget for each bench, and the measured times kept in the README.
-     - Measured at the judged corners, one thread each (README, "CPU time"). ``convert`` 51 to 54 s (budget 3 min), ``wake`` 40 s (1 min), ``sleep`` 48 s (1 min), ``run`` 206 s (2 min), ``hold`` 140 to 154 s, ``match`` 3 s a sample (10 s). ``run`` is over budget, because the logic as kit cells adds 1,146 transistors in 90 cells and it needs a fine time step across each clock edge (``doc/failures/run_timestep.rst``). See C2 for the whole run.
+     - Measured at the judged corners, one thread each (README, "CPU time"). ``convert`` 51 to 54 s (budget 3 min), ``wake`` 40 s (1 min), ``sleep`` 55 s (1 min), ``run`` 249 s (2 min), ``hold`` 173 to 189 s, ``match`` 3 s a sample (10 s). ``run`` is over budget, because the routed logic as kit cells adds 1,274 transistors in 100 cells and it needs a fine time step across each clock edge (``doc/failures/run_timestep.rst``). See C2 for the whole run.
    * - H1
      - serious
      - No planned bench fires the latch at fast_hot without d_cosim bridges, so ``comp`` hold can be read about 1 ns long and hold_slack can pass on bridge delay while silicon captures the latch's reset level.
-     - The hold bench (logic as kit cells, no bridges) runs at tt and fast_hot, checks its codes and measures CLK pin to the change of ``comp``. The smaller of its schematic and extracted figures is the one the flow must take as minimum input delay.
-     - Held as rows ``comp_hold`` (fast_hot) and ``run_codes`` (tt, fast_hot). The case held: with one delay cell the run bench gave 0.38 ns and code 192 for a 172 input, where convert through d_cosim had all codes right. Now 1.74 ns at fast_hot (1.31 ns with the schematic core).
+     - The hold bench (logic as kit cells, no bridges) runs at tt and fast_hot, checks its codes and measures CLK pin to the change of ``comp``. The flow takes its figure at fast_hot with the extracted core as minimum input delay, and the schematic core's figure is kept beside it.
+     - Held as rows ``comp_hold`` (fast_hot) and ``run_codes`` (tt, fast_hot). The case held: with one delay cell the run bench gave 0.38 ns and code 192 for a 172 input, where convert through d_cosim had all codes right. Now 1.95 ns at fast_hot with the routed logic, and the flow takes that figure as its minimum input delay on ``comp`` (``flow/constraint.sdc``); with it the hold from ``comp`` has 1.712 ns of slack at fast. The schematic core gives 1.51 ns with the routed logic (``signoff sim ... hold --corner fast_hot --schematic``), which would still leave about 1.27 ns.
    * - C1
      - serious
      - Every reset of the latch drives one preamp output below ground, to -0.47 V at slow_cold and -0.69 V at fast_hot in a convert run of 537.79 mV, forward-biasing the load's drain junction, and the preamp has half a cycle to recover. No bench measured the decision memory this leaves.
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - CI's wall time is set by its longest single run, the run bench at fast_hot at 562 s, and a clean-clone CI took 12.6 minutes for 29 CPU-minutes.
      - comp_hold and run_codes moved to a two-conversion hold bench at tt and fast_hot; run averages power over two whole conversions at tt alone, where each conversion's own average agrees to 0.04 %.
-     - README, "CPU time": the longest single run is ``run`` at 206 s of CPU at tt, then ``hold`` at 154 s. ``signoff run signoff/asar8.toml`` took 4.6 minutes on 8 cores and ``signoff run signoff/core.toml`` 25 s. ``.ci/run`` on a clean clone with an empty HOME took 5.7 minutes on 8 cores (22.5 CPU-minutes), against the 20-minute aim.
+     - README, "CPU time": the longest single run is ``run`` at 249 s of CPU at tt, then ``hold`` at 189 s. ``signoff run signoff/asar8.toml`` took 7.1 minutes on 8 cores and ``signoff run signoff/core.toml`` 26 s, with the model, logic and flow rows and three planted faults.
    * - C3
      - minor
      - The sampling pedestal depends on VIN, so a model without it can miss agree near a code threshold.

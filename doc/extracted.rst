@@ -73,8 +73,12 @@ The hold bench (logic as kit cells, no d_cosim bridges) at fast_hot, ``signoff s
 hold --corner fast_hot``: ``comp`` changes 1.31 ns after the rising CLK edge at the pin with the
 schematic core and 1.74 ns with the extracted core (row ``comp_hold``, at least 1 ns). At tt the
 extracted core gives 2.36 ns. The extracted core's wiring slows the latch's reset, which lengthens the
-hold, so the schematic figure is the smaller one and the flow's minimum input delay on ``comp`` should
-take 1.31 ns until the logic is laid out beside the core.
+hold, so the schematic figure is the smaller one. These figures were taken with the logic as its
+Yosys netlist. With the routed netlist from the kit's OpenROAD flow (``doc/logic.rst``) the same bench
+gives 1.95 ns with the extracted core and 1.51 ns with the schematic core at fast_hot, and 2.60 ns
+extracted at tt. The flow takes the extracted figure at fast_hot, 1.95 ns, as its minimum input
+delay on ``comp``; its hold check from ``comp`` then has 1.712 ns of slack, so the schematic's
+1.51 ns would leave about 1.27 ns.
 
 Convert residuals
 -----------------

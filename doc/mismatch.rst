@@ -96,3 +96,65 @@ Two sizings were simulated on the schematic before the core was drawn (one devic
 The 3x sizing meets 2 mV, but C_p is nearly twice the unit and the gain error reaches 0.42 % at tt and 0.46 % at fast_hot, against the 0.2 % budget, with no termination left to trim. The 1.4x sizing already puts C_p above one unit at fast_hot. Reaching 2 mV within the C_p rule needs a unit capacitor of about 190 fF, which doubles the area of both arrays and the charge that the reference supplies, or an offset trim. Neither is in this design, so the sizes stay at 1x and match_stretch stays listed as missed in ``signoff/pending``.
 
 The drawn core leaves even less room. With the core extracted, C_p is 72.3 fF at tt and 69.6 fF on the 78.8 fF unit at fast_hot (``dac_weight``, make crossings), 9 fF short of one unit, and the match sigma is 3.70 to 3.88 mV over 30 samples (``signoff run signoff/core.toml``) and 3.41 mV over 300 samples at tt (``doc/extracted.rst``).
+
+Third attempt: a larger unit and switch around a 3.4x preamp
+-------------------------------------------------------------
+
+The third attempt gives the C_p rule room instead of keeping the unit. It was simulated on the
+schematic in a copy of the project, with ``signoff sim signoff/asar8.toml BENCH --corner NAME
+--schematic``, and is not kept. In the core, the input pair goes to four 24/0.35 fingers a side (96/0.35,
+3.4x the area), and the diode loads, the cross pair and the latch inputs to 3.4x their area at the same
+W/L. ``scripts/gen_dac_array.py`` types out a 10.5 um unit (226.8 fF at tt, 2.5x) with its termination
+set for 190 fF of top-plate parasitic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Limit or budget
+   * - match, tt, slow_cold, fast_hot (30 samples)
+     - offset sigma 1.69, 1.60, 1.60 mV
+     - 2 mV (match_stretch)
+   * - dac_weight, tt and fast_hot
+     - C_p 187.1 fF on a 226.8 fF unit and 166.1 fF on 198.3 fF; gain error -0.005 and -0.002 %
+     - C_p below one unit; 0.2 %
+   * - core_headroom, slow_cold
+     - 160.9 mV, preamp gain 9.9
+     - at least 50 mV
+   * - dac_settle, slow_cold
+     - 176 ns for the MSB step; the other bit steps take up to 299.5 ns (123 ns at 1x)
+     - 200 ns
+   * - switch_ron, slow_cold
+     - tracking error 3.37 LSB after 1 us from 1 kOhm
+     - 0.1 LSB (row track)
+
+The array's 2.5x charge breaks tracking, so the sampling switch went to 4x its width (nfet 12/0.5,
+pfet_01v8_lvt 48/0.35), and the benches that it touches were run again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Limit or budget
+   * - switch_ron, slow_cold
+     - R_on at most 0.63 kOhm, tracking error 0.091 LSB
+     - 0.1 LSB (row track)
+   * - dac_weight, tt and fast_hot
+     - C_p 211.5 fF on 226.8 fF and 189.5 fF on 198.3 fF; gain error +0.037 and +0.044 %
+     - C_p below one unit
+   * - switch_leak, tt and fast_hot
+     - pedestal -0.78 to +0.32 mV and -1.05 to +0.81 mV over VIN; its gain term +0.137 and +0.232 %
+       (+0.074 % at tt with the present switch)
+     - gain error of array and pedestal, at most 0.2 %
+
+So 2 mV is within reach of the preamp alone, and out of reach of the converter around it. At fast_hot
+the pedestal's gain term alone takes 0.232 % and with the array 0.28 %, over the 0.2 % budget. C_p
+stands 8.8 fF below one unit at fast_hot on the schematic, where the drawn 1x core already added
+6.0 fF (8.4 fF at tt), so the drawn 3.4x core would very likely leave no termination to trim. The lower bits settle
+in up to 300 ns against 200 ns, so every bit driver would have to grow about 2.5x as well. VIN would
+see about 58 pF instead of 23 pF, the arrays would take 2.5 times their area, and the plates 2.5
+times the 3.56 uW that VREF supplies. An offset trim or auto-zero would reach 2 mV without these, and
+neither is in this design. The sizes stay at 1x, and match_stretch stays in ``signoff/pending`` as
+missed after three recorded attempts, with its best figure on the extracted core of 3.70 to 3.88 mV.

@@ -13,15 +13,23 @@ TIE_CELL = "sky130_fd_sc_hd__conb_1"
 CONSTANT = re.compile(r"^1'[bh]([01])$")
 
 
-def read_kit_ports(path):
-    """Map each kit subcircuit to its port list."""
+def read_kit(path):
+    """Map each kit subcircuit to its port list and count the devices in it."""
     text = Path(path).read_text(errors="replace").replace("\n+", " ")
-    ports = {}
+    ports, devices, current = {}, {}, None
     for line in text.split("\n"):
         words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
         if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = [word for word in words[2:] if "=" not in word]
-    return ports
+            current = words[1]
+            ports[current] = [word for word in words[2:] if "=" not in word]
+            devices[current] = 0
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and not words[0].startswith("."):
+            devices[current] += 1
+    return ports, devices
 
 
 def expand(spec):
@@ -139,7 +147,7 @@ def main():
     arguments = parser.parse_args()
 
     # Read the kit and the netlist
-    kit = read_kit_ports(arguments.kit_spice)
+    kit, devices = read_kit(arguments.kit_spice)
     print(f"netlist_to_spice: {len(kit)} kit subcircuits in {arguments.kit_spice}")
     netlist = Netlist(Path(arguments.netlist).read_text())
     renames = dict(pair.split("=", 1) for pair in arguments.rename)
@@ -210,11 +218,16 @@ def main():
             if not tied and node(bit) in wanted:
                 sys.exit(f"error: internal net {bit} takes the name of port {node(bit)}")
 
-    # Type out the instances
-    lines, used, flops, instance_names = [], {}, 0, set()
+    # Type out the instances, leaving out taps and fill, which hold no devices
+    lines, used, dropped, flops, instance_names = [], {}, {}, 0, set()
     for cell, instance, pins in netlist.instances:
         if cell not in kit:
             sys.exit(f"error: {cell} is not in the kit's SPICE")
+        if devices[cell] == 0:
+            if any(pin not in POWER_PINS | GROUND_PINS for pin in pins):
+                sys.exit(f"error: {instance} ({cell}) has signal pins but no devices")
+            dropped[cell] = dropped.get(cell, 0) + 1
+            continue
         name = "X" + re.sub(r"\W", "_", instance).strip("_")
         while name in instance_names:
             name += "_"
@@ -251,6 +264,8 @@ def main():
     Path(arguments.output).write_text("\n".join(header + lines + [".ends", ""]))
 
     print(f"netlist_to_spice: flip-flops: {flops}")
+    for cell in sorted(dropped):
+        print(f"netlist_to_spice: {dropped[cell]:4d} {cell} left out, no devices")
     for cell in sorted(used):
         print(f"netlist_to_spice: {used[cell]:4d} {cell}")
     print(f"netlist_to_spice: wrote {arguments.output}")

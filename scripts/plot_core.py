@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Comparator core layout plot
+# Layout plot for the documents: the comparator core, or the routed control logic
 
 import argparse
 import os
@@ -33,13 +33,14 @@ def main():
     parser.add_argument("--gds", default=str(ROOT / "build/gds/core.gds"))
     parser.add_argument("--output", default=str(ROOT / "doc/core_layout.png"))
     parser.add_argument("--width", type=int, default=560)
+    parser.add_argument("--no-text", action="store_true", help="hide labels, which cover a routed block's cells")
     args = parser.parse_args()
 
     # Load the layout with plain fills so the image stays small
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false" if args.no_text else "true")
     view.load_layout(args.gds, False)
     view.clear_layers()
     for layer, datatype, colour in SHOWN:

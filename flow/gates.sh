@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# asar8 control logic gate-level run
+set -euo pipefail
+
+out=${SIGNOFF_DIR:?gates: SIGNOFF_DIR must name the run folder}
+routed=build/flow/results/sky130hd/sar_logic/base/6_final.v
+cells=${PDK_ROOT:?gates: PDK_ROOT must name the kit}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+# Check the routed netlist and the cell models
+for file in "$routed" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
+  [ -s "$file" ] || { echo "gates: $file is missing or empty" >&2; exit 1; }
+done
+if [ rtl/sar_logic.sv -nt "$routed" ]; then
+  echo "gates: rtl/sar_logic.sv is newer than $routed; run make flow" >&2
+  exit 1
+fi
+
+# Rename the routed module so that it sits beside the RTL
+sed 's/^module sar_logic\b/module sar_logic_gates/' "$routed" > "$out/sar_logic_gates.v"
+grep -q '^module sar_logic_gates' "$out/sar_logic_gates.v" || { echo "gates: no module sar_logic in $routed" >&2; exit 1; }
+
+# Compile with the kit's functional models, a unit delay in each flip-flop
+echo "gates: compiling $routed with the kit's cell models"
+iverilog -g2012 -DGATES -DFUNCTIONAL '-DUNIT_DELAY=#1' -s logic_tb -o "$out/gates.vvp" \
+  rtl/sar_logic.sv model/asar8_model.sv model/logic_tb.sv "$out/sar_logic_gates.v" \
+  "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
+
+# Run the logic bench's stimulus on both
+echo "gates: running the logic bench's stimulus"
+vvp -n "$out/gates.vvp" +parameters=model/ideal_parameters.txt +seed=1

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# asar8 control logic flow
+set -euo pipefail
+
+work=${1:?usage: flow/run.sh WORK_HOME}
+root=$(cd "$(dirname "$0")/.." && pwd)
+
+# Check the tools and the kit
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
+: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+for tool in yosys openroad sta; do
+  command -v "$tool" >/dev/null || { echo "flow: $tool is not on the path" >&2; exit 1; }
+done
+
+# Run the stock flow into the work folder
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+case "$work" in
+  /opt/*) echo "flow: refusing to write under /opt ($work)" >&2; exit 1 ;;
+esac
+echo "flow: sar_logic on sky130hd into $work"
+
+# Start from synthesis, because the stock flow's own dependencies miss a changed SDC or setting
+for folder in logs objects reports results; do
+  rm -rf "${work:?}/$folder/sky130hd/sar_logic"
+done
+start=$(date +%s)
+TMPDIR=/tmp make -C "$FLOW_HOME" --no-print-directory \
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish
+echo "flow: done in $(( $(date +%s) - start )) s"
