@@ -62,6 +62,8 @@ Every figure below comes from one `signoff run signoff/asar8.toml` (and `signoff
 
 The six held inputs 537.790, 799.560, 617.310, 374.780, 143.500 and 1.120 mV convert to 171, 255, 197, 119, 45 and 0 at tt. The input of 537.790 mV lies 0.29 mV (0.09 LSB) above the threshold of code 172, and the extracted core's systematic offset at tt is +0.28 mV, so 171 there is within the row; the schematic core gives 172. Of the run power at tt, the routed logic draws 2.46 uW, and of the sleep current at fast_hot 1.11 uA, measured once in copies of the run and sleep benches with a meter in the logic's supply (extracted core). The logic, flow and gate-level rows are judged once, not at each corner, for the reasons in `signoff/asar8.limits.toml`; the flow's slow and fast corners are its own Liberty corners. Each model row's worst sample and its figures at every corner are in `doc/model.rst`, and the logic's in `doc/logic.rst`. The figures at the crossings of the supply and temperature range are in `doc/crossings.rst`: every row is met there too.
 
+Four planted faults check that the rows can fail. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and `signoff run` applies it to a copy of the project and reruns the row that must catch it: `swapped_preamp_inputs` (the comparator's inputs swapped, convert_typical gives 255 codes of error), `short_bit6_group` (DAC2's bit-6 group one unit short in the array generator, ramp_typical gives 1.018 LSB of DNL on the model), `decode_bit_index` (the plate decode reads the shift register one place off, logic_bench counts 7,203 failed checks) and, in `signoff/core.toml`, `latch_cross_same_side` (the gate of one latch PMOS drawn on its own drain instead of the other side, caught by LVS).
+
 ## Margins
 
 These budgets gate no row. Each comes from a short bench at its worst corner, with the core extracted unless the line says otherwise.
@@ -138,7 +140,7 @@ Each bench was run once with `signoff sim ... -j 1`, six at a time on 8 cores, a
 | flow (figures from the routed design) | 2.6 s | |
 | `make flow` (the OpenROAD flow itself) | 96 s, 82 s of wall time | |
 
-The run bench took 452 s at tt and 562 s at fast_hot when it averaged power over four conversions and also checked comp hold and codes. The hold check now has a bench of its own (hold, two conversions, at tt and fast_hot), and run averages power over two whole conversions after the first code at tt alone, where the two conversions' own averages agree to 0.04 %. Neither row is eased: comp_hold still takes the shortest hold over every rising CLK edge of both conversions, and run_codes the worst code of both. run still misses the plan's 2 minutes: with the routed logic as kit cells the netlist carries 1,274 more transistors in 100 cells (1,146 in 90 with the earlier Yosys netlist, when run took 206 s), about 40 s goes to expanding the kit's model cards before the transient starts, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4.5 minutes. `signoff run signoff/asar8.toml` took 7.1 minutes of wall time (35 CPU-minutes, 61 s of wall time for the three planted faults) and `signoff run signoff/core.toml` 26 s, on 8 cores. The whole CI (`.ci/run` on a clean clone with an empty HOME, packages already installed) took 5.7 minutes of wall time and 22.5 CPU-minutes on 8 cores, 339 s of it from `make all` to the end of `make test`.
+The run bench took 452 s at tt and 562 s at fast_hot when it averaged power over four conversions and also checked comp hold and codes. The hold check now has a bench of its own (hold, two conversions, at tt and fast_hot), and run averages power over two whole conversions after the first code at tt alone, where the two conversions' own averages agree to 0.04 %. Neither row is eased: comp_hold still takes the shortest hold over every rising CLK edge of both conversions, and run_codes the worst code of both. run still misses the plan's 2 minutes: with the routed logic as kit cells the netlist carries 1,274 more transistors in 100 cells (1,146 in 90 with the earlier Yosys netlist, when run took 206 s), about 40 s goes to expanding the kit's model cards before the transient starts, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4.5 minutes. `signoff run signoff/asar8.toml` took 7.1 minutes of wall time (35 CPU-minutes, 61 s of wall time for the three planted faults) and `signoff run signoff/core.toml` 26 s, on 8 cores. The whole CI (`.ci/run` on a clean clone with an empty HOME, packages already installed) took 10.1 minutes of wall time on 8 cores, 606 s of it from `make all` to the end of `make test`, of which the OpenROAD flow took 104 s; its CPU time was not taken.
 
 ## Tools
 
