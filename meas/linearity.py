@@ -62,6 +62,16 @@ def dnl_max(codes):
     return worst(inner, dnl)
 
 
+def print_figures(inner, dnl, inl):
+    """Print the largest DNL and INL and their codes as the benches report them."""
+    dnl_max, dnl_code = worst(inner, dnl)
+    inl_max, inl_code = worst(inner, inl)
+    print(f"dnl_max_lsb = {dnl_max:.4f}")
+    print(f"dnl_max_code = {dnl_code}")
+    print(f"inl_max_lsb = {inl_max:.4f}")
+    print(f"inl_max_code = {inl_code}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="codes file of the ramp, one decimal code a line")
@@ -74,14 +84,9 @@ def main(argv=None):
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    dnl_max, dnl_code = worst(inner, dnl)
-    inl_max, inl_code = worst(inner, inl)
     missing = inner[dnl == -1]
     print(f"{len(codes)} samples, {len(missing)} missing codes", file=sys.stderr)
-    print(f"dnl_max_lsb = {dnl_max:.4f}")
-    print(f"dnl_max_code = {dnl_code}")
-    print(f"inl_max_lsb = {inl_max:.4f}")
-    print(f"inl_max_code = {inl_code}")
+    print_figures(inner, dnl, inl)
     print(f"missing_codes = {len(missing)}")
     return 0
 

@@ -39,17 +39,10 @@ def ramp_inputs(vref, record=RAMP_RECORD, overdrive=RAMP_OVERDRIVE_V):
 
 
 def read_codes(path, expected):
-    """Read a column of codes and check its length and range."""
-    if not os.path.isfile(path):
-        raise ModelError(f"codes file {path} does not exist")
-    try:
-        codes = np.loadtxt(path, dtype=int, ndmin=1)
-    except ValueError as error:
-        raise ModelError(f"{path}: {error}") from None
+    """Read a column of codes, each from 0 to 255, and check its length."""
+    codes = spectrum.read_codes(path)
     if len(codes) != expected:
         raise ModelError(f"{path} holds {len(codes)} codes, {expected} expected")
-    if codes.min() < 0 or codes.max() > 255:
-        raise ModelError(f"{path}: code outside 0..255")
     return codes
 
 
@@ -146,19 +139,10 @@ def main(argv=None):
         parameters = run_blocks(directory)
         if args.bench == "digitize":
             codes = run_model(directory, parameters, tone_inputs(vref), "tone", seed)
-            figures = spectrum.tone_figures(codes, TONE_CYCLES)
-            print(f"sndr_db = {figures['sndr_db']:.3f}")
-            print(f"sfdr_db = {figures['sfdr_db']:.3f}")
-            print(f"enob = {figures['enob']:.3f}")
+            spectrum.print_figures(spectrum.tone_figures(codes, TONE_CYCLES))
         elif args.bench == "ramp":
             codes = run_model(directory, parameters, ramp_inputs(vref), "ramp", seed)
-            inner, dnl, inl = linearity.dnl_inl(codes)
-            dnl_max, dnl_code = linearity.worst(inner, dnl)
-            inl_max, inl_code = linearity.worst(inner, inl)
-            print(f"dnl_max_lsb = {dnl_max:.4f}")
-            print(f"dnl_max_code = {dnl_code}")
-            print(f"inl_max_lsb = {inl_max:.4f}")
-            print(f"inl_max_code = {inl_code}")
+            linearity.print_figures(*linearity.dnl_inl(codes))
         else:
             held = np.array(capture.HELD_INPUTS_MV) / 1000
             model_codes = run_model(directory, parameters, held, "held", seed)

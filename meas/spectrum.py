@@ -72,10 +72,11 @@ def power_spectrum(codes):
     return power
 
 
-def tone_bin(codes, cycles=None):
-    """Bin of the tone, checked for coherence with the record."""
+def tone_bin(codes, cycles=None, power=None):
+    """Bin of the tone, checked for coherence with the record (power: its spectrum, if already taken)."""
     samples = len(codes)
-    power = power_spectrum(codes)
+    if power is None:
+        power = power_spectrum(codes)
     peak = int(np.argmax(power[1:])) + 1
     if cycles is None:
         cycles = peak
@@ -107,8 +108,8 @@ def spectrum_dbfs(codes):
 
 def tone_figures(codes, cycles=None):
     """SNDR and SFDR in dB, and ENOB in bits, of a coherently sampled tone."""
-    tone = tone_bin(codes, cycles)
     power = power_spectrum(codes)
+    tone = tone_bin(codes, cycles, power)
     signal = power[tone]
 
     # Take noise and distortion from every bin but DC and the tone
@@ -120,6 +121,13 @@ def tone_figures(codes, cycles=None):
     sfdr_db = 10 * np.log10(signal / rest.max())
     enob = (sndr_db - 1.76) / 6.02
     return {"tone_bin": tone, "sndr_db": sndr_db, "sfdr_db": sfdr_db, "enob": enob}
+
+
+def print_figures(figures):
+    """Print the tone figures as the benches report them."""
+    print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"sfdr_db = {figures['sfdr_db']:.3f}")
+    print(f"enob = {figures['enob']:.3f}")
 
 
 def main(argv=None):
@@ -136,9 +144,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{len(codes)} samples, tone in bin {figures['tone_bin']}", file=sys.stderr)
-    print(f"sndr_db = {figures['sndr_db']:.3f}")
-    print(f"sfdr_db = {figures['sfdr_db']:.3f}")
-    print(f"enob = {figures['enob']:.3f}")
+    print_figures(figures)
     return 0
 
 
