@@ -51,13 +51,15 @@ from synthesis to the routed design in ``build/flow`` (``make flow``, 82 s of wa
 - Corners slow (``ss_n40C_1v60``) and fast (``ff_100C_1v95``), the Liberty files nearest the
   specification's ends, repaired together, with 0.2 ns of setup and hold margin.
 - ``ABC_CLOCK_PERIOD_IN_PS = 500000``: the stock flow hands ABC the SDC's period, in ns here, so
-  without it ABC maps for 0.5 ns and upsizes every gate.
+  without it ABC is asked for 500 ps. A run of the flow without it, in a copy of the project, gave
+  the same routed netlist, so the setting only keeps ABC's target right.
 - No port buffers and clock buffers of at most 4x: every output drives kit inverters a few microns
   away, and each extra cell is simulated transistor by transistor in the run, hold and sleep benches.
 - Timing is repaired after the clock tree with the SDC sourced again and the clock propagated
   (``flow/post_cts.tcl``), so that port budgets count from the clock at the pins.
 - The tie cell gets one site of padding on each side before each legalisation
-  (``flow/pad_ties.tcl``), because conb_1 beside some cells breaks the kit's npc.2 rule.
+  (``flow/pad_ties.tcl``), because conb_1 beside some cells breaks the kit's npc.2 rule, as
+  ``signoff help closing`` records; the kit's DRC was not run on the routed logic here.
 
 The SDC constrains a 2 MHz clock with a 5 % derate, early and late. ``comp`` has a minimum input
 delay of 1.95 ns, the comp_hold figure of the hold bench at fast_hot with this routed netlist and

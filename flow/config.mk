@@ -15,7 +15,9 @@ export SDC_FILE = $(LOGIC_FLOW_DIR)/constraint.sdc
 export LOGIC_SDC = $(LOGIC_FLOW_DIR)/constraint.sdc
 
 # ABC takes its delay target in ps, and the stock flow hands it the SDC's figure,
-# which is in ns here. Without this it maps for 0.5 ns and upsizes every gate.
+# which is in ns here, so without this ABC is asked for 500 ps (-D 500.0 in the
+# synthesis log). A run without it gave the same routed netlist, so this only
+# keeps ABC's target right.
 export ABC_CLOCK_PERIOD_IN_PS = 500000
 
 # Corners nearest the specification's ss 1.62 V -40 C and ff 1.98 V 125 C

@@ -1,3 +1,3 @@
 # Tie cell padding
-# conb_1 beside some cells breaks the kit's npc.2 rule, so every legalisation keeps a site free on each side.
+# conb_1 beside some cells breaks the kit's npc.2 rule (signoff help closing), so every legalisation keeps a site free on each side.
 set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
