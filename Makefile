@@ -18,20 +18,22 @@ flow: $(LOGIC_ROUTED)/6_final.v
 spice/dac_array.spice: scripts/gen_dac_array.py
 	$(PYTHON) scripts/gen_dac_array.py --output $@
 
-# Draw the comparator core
-layout: build/gds/core.gds
+# Draw every analog leaf, one script a cell
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/shapes.py,$(wildcard layout/*.py))))
 
-build/gds/core.gds: scripts/draw_core.py
-	$(PYTHON) scripts/draw_core.py --output $@
+layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 
-# Plot the core and the routed logic for the documents, with KLayout's Python
+build/gds/%.gds: layout/%.py layout/shapes.py
+	$(PYTHON) layout/$*.py --output $@
+
+# Plot the drawn cells and the routed logic for the documents, with KLayout's Python
 plot: doc/core_layout.png doc/logic_layout.png
 
-doc/core_layout.png: build/gds/core.gds scripts/plot_core.py
-	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $< --output $@
+doc/core_layout.png: build/gds/core.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds $< --output $@
 
-doc/logic_layout.png: $(LOGIC_ROUTED)/6_final.v scripts/plot_core.py
-	$(KLAYOUT_PYTHON) scripts/plot_core.py --gds $(LOGIC_ROUTED)/6_final.gds --output $@ --width 480 --no-text
+doc/logic_layout.png: $(LOGIC_ROUTED)/6_final.v scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds $(LOGIC_ROUTED)/6_final.gds --output $@ --width 480 --no-text
 
 # Remake the datasheet's plots from nominal runs at tt: the converter on transistors,
 # the model's ramp and tone

@@ -4,7 +4,7 @@
 import argparse
 import pathlib
 
-import gdstk
+from shapes import CONTACT, HEAD_DROP, SOURCE_DRAIN, TAP_WIDTH, Drawing, snap, write
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -64,83 +64,15 @@ PORTS = ["inp", "inn", "latch", "comp", "bias", "vdd", "vss"]
 PAIRS = [("pre1", "pre2"), ("mid1", "mid2"), ("out1", "out2"), ("dummy", "comp"), ("inp", "inn")]
 PARTNER = {**dict(PAIRS), **{right: left for left, right in PAIRS}}
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-}
-LABELS = {"met1": (68, 5, 16), "met2": (69, 5, 16)}
-
-# Pitches and clearances, from the kit's rules with some margin
-GRID = 0.005
-CONTACT = 0.17
-SOURCE_DRAIN = 0.40
-ENDCAP = 0.15
+# Pitches and clearances of the core's rows, from the kit's rules with some margin
 ISLAND_GAP = 0.8
 TAP_GAP = 0.5
-TAP_WIDTH = 0.41
-HEAD_DROP = 0.385
 TRACK_PITCH = 0.5
 TRACK_START = 0.3
 ROW_CLEAR = 0.8
 CHANNEL_PITCH = 0.5
 WELL_MARGIN = 0.35
 RING_CLEAR = 0.6
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Drawing:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.tracks = []
-
-    def box(self, layer, x0, y0, x1, y1):
-        number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                      layer=number, datatype=datatype))
-
-    def square(self, layer, x, y, side):
-        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-    def contacts(self, layer, x, y0, y1, side, space, margin):
-        count = max(1, int((y1 - y0 - 2 * margin + space) / (side + space) + 1e-6))
-        span = count * side + (count - 1) * space
-        start = snap((y0 + y1 - span) / 2)
-        centres = [start + side / 2 + k * (side + space) for k in range(count)]
-        for y in centres:
-            self.square(layer, x, y, side)
-        return centres
-
-    def column(self, x, y0, y1, net, track_y, tap=None):
-        """Contacted source, drain or tap strip, joined to its track."""
-        if tap:
-            self.box("tap", x - TAP_WIDTH / 2, y0, x + TAP_WIDTH / 2, y1)
-            self.box(tap, x - TAP_WIDTH / 2 - 0.125, y0 - 0.125, x + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
-        licons = self.contacts("licon", x, y0, y1, CONTACT, 0.17, 0.08)
-        li0, li1 = licons[0] - 0.17, licons[-1] + 0.17
-        self.box("li", x - 0.085, li0, x + 0.085, li1)
-        mcons = self.contacts("mcon", x, li0, li1, CONTACT, 0.19, 0)
-        self.box("met1", x - 0.13, min(mcons[0] - 0.145, track_y - 0.16),
-                 x + 0.13, max(mcons[-1] + 0.145, track_y + 0.16))
-        self.via(x, track_y)
-
-    def gate(self, x, length, y0, y1, net, track_y):
-        """Gate finger with its contact head below the diffusion."""
-        head = y0 - HEAD_DROP
-        half = max(length / 2, 0.165)
-        self.box("poly", x - length / 2, head, x + length / 2, y1 + ENDCAP)
-        self.box("poly", x - half, head - 0.165, x + half, head + 0.165)
-        self.square("licon", x, head, CONTACT)
-        self.box("li", x - 0.115, head - 0.165, x + 0.115, head + 0.165)
-        self.square("mcon", x, head, CONTACT)
-        self.box("met1", x - 0.13, track_y - 0.16, x + 0.13, head + 0.145)
-        self.via(x, track_y)
-
-    def via(self, x, y):
-        self.square("via", x, y, 0.15)
 
 
 def parse(island):
@@ -318,10 +250,7 @@ def draw_labels(drawing, channel):
             x, layer = channel[port][0], "met1"
         else:
             x, layer = 0.0, "met2"
-        number, text, pin = LABELS[layer]
-        drawing.cell.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
-                                         layer=number, datatype=pin))
-        drawing.cell.add(gdstk.Label(port, (snap(x), snap(y)), layer=number, texttype=text))
+        drawing.label(port, layer, x, y)
 
 
 def main():
@@ -346,13 +275,7 @@ def main():
     draw_ring(drawing, channel)
     draw_labels(drawing, channel)
 
-    library = gdstk.Library("asar8", unit=1e-6, precision=1e-9)
-    library.add(drawing.cell)
-    output = pathlib.Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(output)
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"wrote {output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    write(drawing, args.output)
 
 
 if __name__ == "__main__":
