@@ -158,23 +158,22 @@ def draw_ring(drawing, lane_x):
         for k in range(int((high - low - 0.8) / 0.5)):
             drawing.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
     drawing.square("mcon", lane_x["vss"], low, CONTACT)
-    return x0 - w, y0 - w, x1 + w, y1 + w
 
 
-def draw_ports(drawing, lane_x, outline):
+def draw_ports(drawing, lane_x):
     """Take the bottom ports' lanes down to the bottom edge, and bias out to the right edge."""
-    left, bottom, right, _ = outline
+    (_, bottom), (right, _) = drawing.cell.bounding_box()
     for net in BOTTOM_PORTS:
         x = lane_x[net]
         top = min(y for name, y, _ in drawing.tracks if name == net)
         drawing.box("met1", x - 0.13, bottom, x + 0.13, top)
-        drawing.label(net, "met1", x, bottom + 0.13)
+        drawing.label(net, "met1", x, bottom + 0.1)
 
     # Leave by the right edge from the diode row's bias track
     y = max(y for name, y, _ in drawing.tracks if name == SIDE_PORT)
     x = lane_x[SIDE_PORT]
     drawing.box("met1", x - 0.13, y - 0.16, right, y + 0.16)
-    drawing.label(SIDE_PORT, "met1", right - 0.13, y)
+    drawing.label(SIDE_PORT, "met1", right - 0.1, y)
 
 
 def main():
@@ -195,8 +194,8 @@ def main():
         bottom += 0.2
     draw_well(drawing, outlines)
     lane_x = draw_lanes(drawing)
-    outline = draw_ring(drawing, lane_x)
-    draw_ports(drawing, lane_x, outline)
+    draw_ring(drawing, lane_x)
+    draw_ports(drawing, lane_x)
 
     write(drawing, args.output)
 
