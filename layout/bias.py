@@ -35,7 +35,8 @@ ROWS = [
     ("diode", "vdd", ["vdd dummy1 vdd diode1 bias diode2 vdd dummy2 vdd"]),
 ]
 
-# Lanes on the right, from the rows outwards; bias is outermost so that it can leave by the right edge
+# Lanes on the right, from the rows outwards
+# bias is outermost, so that it leaves by the right edge without crossing another lane
 LANES = ["pdb", "ibias", "pd", "vss", "vdd", "bias"]
 BOTTOM_PORTS = ["ibias", "pd", "vdd", "vss"]
 SIDE_PORT = "bias"
