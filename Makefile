@@ -27,9 +27,9 @@ build/gds/%.gds: layout/%.py layout/shapes.py
 	$(PYTHON) layout/$*.py --output $@
 
 # Plot the drawn cells and the routed logic for the documents, with KLayout's Python
-plot: doc/core_layout.png doc/logic_layout.png
+plot: $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png) doc/logic_layout.png
 
-doc/core_layout.png: build/gds/core.gds scripts/plot_layout.py
+doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds $< --output $@
 
 doc/logic_layout.png: $(LOGIC_ROUTED)/6_final.v scripts/plot_layout.py
@@ -80,7 +80,7 @@ BUDGET_CORNERS := tt slow_cold fast_hot
 BUDGET_BENCHES := match switch_leak dac_weight
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log)) \
 	$(foreach corner,$(BUDGET_CORNERS),$(foreach bench,$(BUDGET_BENCHES),build/crossings/$(corner)/$(bench).log))
-CROSSING_INPUTS := crossings/asar8.toml signoff/asar8.toml signoff/asar8.limits.toml build/gds/core.gds \
+CROSSING_INPUTS := crossings/asar8.toml signoff/asar8.toml signoff/asar8.limits.toml $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds) \
 	$(wildcard spice/*.spice benches/*.sp benches/*.inc) meas/capture.py $(LOGIC_BUILD)/sar_logic.vvp
 
 crossings: doc/crossings.rst

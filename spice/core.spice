@@ -1,7 +1,7 @@
 * asar8 comparator core
 .subckt core inp inn latch comp bias vdd vss
 
-* Fingers follow scripts/draw_core.py, with the junctions of the drawn diffusions
+* Fingers follow layout/core.py, with the junctions of the drawn diffusions
 * A diffusion between two fingers is split between them
 
 * Preamp tail, four units as the bias diode's two, so 2x IBIAS
