@@ -13,7 +13,8 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 # Devices: finger width, length, and the nets of their strips from the left, in um
 # Top takes the inner strips only, so its junction is half that of vin
-PMOS = (3.0, 0.35, ["vin", "top", "vin", "top", "vin"])
+# The pfet keeps fingers of 6 um, since fingers of 3 um raised the pedestal at VIN = 0.8 V
+PMOS = (6.0, 0.35, ["vin", "top", "vin"])
 NMOS = (1.5, 0.5, ["vin", "top", "vin"])
 
 # Kit cells, one row mirrored so that vdd runs along the bottom edge
@@ -33,7 +34,7 @@ RING_CLEAR = 0.6
 RING_BOTTOM = 3.2
 TOP_TRACK = 0.3
 VIN_TRACK = 0.8
-NGATE_JOG = 3.95
+JOG = 3.95
 STRAPS = (0.6, 2.6)
 
 
@@ -174,15 +175,15 @@ def main():
     drawing.box("met1", pgate_x - 0.145, PIN_HEIGHT - 0.145, restore_x + 0.145, PIN_HEIGHT + 0.145)
     via_stack(drawing, ngate_x, PIN_HEIGHT)
 
-    # Take pgate straight up to the pfet's heads, ngate round below the well to the nfet's,
-    # rising under the first nfet gate rather than under top's strip
-    pgate_riser = snap((pgate_x + restore_x) / 2)
-    drawing.via(pgate_riser, PIN_HEIGHT)
-    drawing.via(pgate_riser, p_head)
-    met2_line(drawing, [(pgate_riser, PIN_HEIGHT), (pgate_riser, p_head)])
+    # Take each gate line up to its device's heads, rising under the first gate rather than under top's strip
+    pgate_drop = snap((pgate_x + restore_x) / 2)
+    first_gate = SOURCE_DRAIN + PMOS[1] / 2
+    drawing.via(pgate_drop, PIN_HEIGHT)
+    drawing.via(first_gate, p_head)
+    met2_line(drawing, [(pgate_drop, PIN_HEIGHT), (pgate_drop, JOG), (first_gate, JOG), (first_gate, p_head)])
     ngate_riser = snap(n_left + SOURCE_DRAIN + NMOS[1] / 2)
     drawing.via(ngate_riser, n_head)
-    met2_line(drawing, [(ngate_x, PIN_HEIGHT), (ngate_x, NGATE_JOG), (ngate_riser, NGATE_JOG), (ngate_riser, n_head)])
+    met2_line(drawing, [(ngate_x, PIN_HEIGHT), (ngate_x, JOG), (ngate_riser, JOG), (ngate_riser, n_head)])
 
     # Tie the ring to the row's vss rail, and bring vss and sample to the bottom edge on met2
     for x in STRAPS:
