@@ -12,7 +12,7 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 # Devices: finger width, length, and the nets of their strips from the left, in um
-# Top takes the inner strips only, so its junction is half that of vin
+# Top takes the middle strip only, so its junction is half that of vin
 # The pfet keeps fingers of 6 um, since fingers of 3 um raised the pedestal at VIN = 0.8 V
 PMOS = (6.0, 0.35, ["vin", "top", "vin"])
 NMOS = (1.5, 0.5, ["vin", "top", "vin"])
@@ -68,11 +68,11 @@ def draw_device(drawing, x0, y1, size, pmos, tracks):
     if pmos:
         drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
-    # Source and drain strips
+    # Draw the source and drain strips
     for k, net in enumerate(nets):
         drawing.column(x0 + SOURCE_DRAIN / 2 + k * pitch, y0, y1, net, tracks[net])
 
-    # Gate fingers, each with its head below the diffusion
+    # Draw the gate fingers, each with its head below the diffusion
     head = y0 - HEAD_DROP
     half = max(length / 2, 0.165)
     gates = [x0 + SOURCE_DRAIN + length / 2 + k * pitch for k in range(len(nets) - 1)]
