@@ -30,7 +30,7 @@ PEDESTAL_FIGURES = (("0", "pedestal_low_mv"),) + tuple(
 HELD_INPUTS_MV = ("537.790", "799.560", "617.310", "374.780", "143.500", "1.120")
 
 FIGURES = re.compile(r"^(\w+) ([^:]+): (.+)$")
-ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+)")
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the \w+)?: (\S+)")
 STATUS = re.compile(r"^exit status (\d+)$")
 
 
@@ -50,7 +50,7 @@ class Run:
             row = ROW.match(line)
             status = STATUS.match(line)
             if row:
-                self.rows[row.group(1)] = (row.group(2), row.group(4))
+                self.rows[row.group(1)] = (row.group(2), row.group(3))
             elif status:
                 self.status = int(status.group(1))
             elif figures and figures.group(1) in CROSSING_BENCHES and "=" in figures.group(3):
