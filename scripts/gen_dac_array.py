@@ -35,6 +35,9 @@ DRIVERS = {
 PFET_L = 0.35
 NFET_L = 0.15
 
+# Dummy ring around the 16 x 16 units, both plates on vss
+DUMMIES = 4 * 17
+
 RESET_W = 1.0
 RESET_L = 0.5
 
@@ -103,6 +106,9 @@ def netlist(parasitic_ff):
         "",
         f"* Termination, one unit less the {parasitic_ff:g} fF top-plate parasitic at tt",
         f"xtermination top vss sky130_fd_pr__cap_mim_m3_1 w={term_side:g} l={term_side:g}",
+        "",
+        "* Dummy ring, both plates on vss",
+        *[f"xdummy{index} vss vss sky130_fd_pr__cap_mim_m3_1 {unit}" for index in range(DUMMIES)],
         "",
         ".ends dac_array",
     ]
