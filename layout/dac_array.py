@@ -23,7 +23,6 @@ PITCH = UNIT + GAP
 MIDDLE = 0.4
 SIZE = 16
 X0, Y0 = 1.5, 19.0
-STRIP = 0.4
 OUTER = 1.0
 
 # Full rows from the bottom up to the middle, mirrored above it
@@ -36,9 +35,18 @@ MIDDLE_ROWS = [
     [4, 4, 4, 4, 3, 3, 2, 1, "t", 2, 3, 3, 4, 4, 4, 4],
 ]
 
-# Bottom-plate lines under the array: full-row bits in the gaps right of the listed column,
-# middle-row plates under a column's units at an offset from its left edge
+# Bottom-plate lines in met1 under the array: full-row bits in the gaps right of the listed
+# column, middle-row plates under a column's units at an offset from its left edge
 GAP_LINES = {7: [(1, 0.35), (2, 0.0)], 6: [(0, 0.0)], 5: [(1, -0.35)]}
+
+# Top plate: a met4 mesh over the unit centres, so that every edge of it faces another
+# within Magic's 8 um side halo; the exit, the reset wire and the fence are narrow
+MESH = 0.8
+WIRE = 0.4
+
+# Met2 skirts under the gaps around every plate, so that the top plate's fringe ends on a
+# bottom plate rather than on the substrate
+SKIRT_IN = 0.6
 
 # Drivers: pull-up fingers, finger width, pull-down width
 PFET_L, NFET_L = 0.35, 0.15
@@ -54,6 +62,7 @@ N_SOURCE, N_DRAIN = 5.9, 6.4
 P_GATE, P_DIFF = 7.2, 8.3
 P_SOURCE, P_DRAIN = 14.8, 15.3
 VREF_BUS = (14.3, 17.0)
+RISER_SWITCH = 18.8
 TRACK_PITCH = 0.7
 
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
@@ -64,34 +73,29 @@ def capm_x(column):
 
 
 def capm_y(row):
-    return Y0 + (row + 1) * PITCH + (MIDDLE if row >= 8 else 0)
+    return Y0 + (row + 1) * PITCH + (MIDDLE if row >= SIZE // 2 else 0)
 
 
 def grid():
     """Bit of every unit position, rows 0 to 15 from the bottom."""
-    rows = [[bit] * SIZE for bit in HALF_ROWS] + MIDDLE_ROWS + [[bit] * SIZE for bit in reversed(HALF_ROWS)]
-    return rows
+    return [[bit] * SIZE for bit in HALF_ROWS] + MIDDLE_ROWS + [[bit] * SIZE for bit in reversed(HALF_ROWS)]
 
 
 def plates(rows):
-    """Bottom-plate rectangles in unit positions: (net, row0, row1, col0, col1)."""
-    found = []
-    for row, bits in enumerate(rows):
-        if row in (7, 8):
-            continue
-        found.append((f"plate{bits[0]}", row, row, 0, SIZE - 1))
-    # Merge the middle rows where both hold the same bit, column runs otherwise
+    """Bottom plates in unit positions: (net, row0, row1, col0, col1)."""
+    found = [(f"plate{bits[0]}", row, row, 0, SIZE - 1) for row, bits in enumerate(rows) if row not in (7, 8)]
+
+    # Join the middle rows where both hold the same bit, in runs of columns
+    low, high = MIDDLE_ROWS
     column = 0
     while column < SIZE:
-        low, high = MIDDLE_ROWS[0][column], MIDDLE_ROWS[1][column]
         end = column
-        while (end + 1 < SIZE and MIDDLE_ROWS[0][end + 1] == low and MIDDLE_ROWS[1][end + 1] == high
-               and low == high):
-            end += 1
-        if low == high:
-            found.append((f"plate{low}", 7, 8, column, end))
+        if low[column] == high[column]:
+            while end + 1 < SIZE and low[end + 1] == high[end + 1] == low[column]:
+                end += 1
+            found.append((f"plate{low[column]}", 7, 8, column, end))
         else:
-            for row, bit in ((7, low), (8, high)):
+            for row, bit in ((7, low[column]), (8, high[column])):
                 found.append(("vss" if bit == "t" else f"plate{bit}", row, row, column, column))
         column = end + 1
     return found
@@ -99,6 +103,10 @@ def plates(rows):
 
 def rectangle(row0, row1, col0, col1, margin):
     return (capm_x(col0) - margin, capm_y(row0) - margin, capm_x(col1) + UNIT + margin, capm_y(row1) + UNIT + margin)
+
+
+def term_origin(row, column):
+    return capm_x(column) + (UNIT - TERM) / 2, capm_y(row) + (UNIT - TERM) / 2
 
 
 class Array(Drawing):
@@ -126,47 +134,77 @@ class Array(Drawing):
             for column in range(-1, SIZE + 1):
                 inside = 0 <= row < SIZE and 0 <= column < SIZE
                 if inside and rows[row][column] == "t":
-                    x = capm_x(column) + (UNIT - TERM) / 2
-                    y = capm_y(row) + (UNIT - TERM) / 2
+                    x, y = term_origin(row, column)
                     self.box("capm", x, y, x + TERM, y + TERM)
                     self.box("met3", x - RIM, y - RIM, x + TERM + RIM, y + TERM + RIM)
                 else:
                     self.box("capm", capm_x(column), capm_y(row), capm_x(column) + UNIT, capm_y(row) + UNIT)
 
-    def top_plate(self, rows):
-        """Row strips in met4 over the units, joined by a spine over the last column."""
+    def top_plate(self, rows, reset_x):
+        """Met4 mesh over the unit centres, a fence on bit 7 around it, and the exit."""
+        centre = UNIT / 2
+        spans = {}
         for row in range(SIZE):
-            y = capm_y(row) + UNIT / 2
-            right = capm_x(SIZE) - GAP / 2 if row == 0 else capm_x(SIZE - 1) + UNIT - 1.0
-            self.wire("met4", capm_x(0) + 1.0, y, right, y, STRIP)
+            spans[row, "row"] = [(capm_x(0) + centre - 1.0, capm_x(SIZE - 1) + centre + 1.0)]
+        for column in range(SIZE):
+            spans[column, "column"] = [(capm_y(0) + centre, capm_y(SIZE - 1) + centre)]
+
+        # Keep the mesh off the termination's plate, which is on vss, and reach its centre from the left
+        row, column = next((r, c) for r in range(SIZE) for c in range(SIZE) if rows[r][c] == "t")
+        x, y = term_origin(row, column)
+        (left, right), = spans[row, "row"]
+        spans[row, "row"] = [(left, x + TERM / 2 + 1.2), (x + TERM + 1.5, right)]
+        (low, high), = spans[column, "column"]
+        spans[column, "column"] = [(low, y - 1.5), (y + TERM + 1.5, high)]
+
+        for (index, kind), pieces in spans.items():
+            for a, b in pieces:
+                if kind == "row":
+                    self.wire("met4", a, capm_y(index) + centre, b, capm_y(index) + centre, MESH)
+                else:
+                    self.wire("met4", capm_x(index) + centre, a, capm_x(index) + centre, b, MESH)
+        for row in range(SIZE):
             for column in range(SIZE):
-                centre = capm_x(column) + UNIT / 2
-                offsets = (0.0,) if rows[row][column] == "t" else (-1.0, 0.0, 1.0)
-                for offset in offsets:
-                    self.via3(centre + offset, y)
-        spine = capm_x(SIZE - 1) + UNIT / 2
-        self.wire("met4", spine, capm_y(0) + UNIT / 2, spine, capm_y(SIZE - 1) + UNIT / 2, STRIP)
+                for offset in (-1.0, 0.0, 1.0):
+                    self.via3(capm_x(column) + centre + offset, capm_y(row) + centre)
+
+        # The fence keeps the mesh's outer fringe off the dummies and the substrate. It runs in
+        # the gaps around the units and is tied to the bit 7 rows at the bottom and the top.
+        left, right = capm_x(0) - GAP / 2, capm_x(SIZE - 1) + UNIT + GAP / 2
+        bottom, top = capm_y(0) - GAP / 2, capm_y(SIZE - 1) + UNIT + GAP / 2
+        middle = (capm_y(SIZE // 2 - 1) + UNIT + capm_y(SIZE // 2)) / 2
+        clear = WIRE + 0.5
+        for segment in [(left, bottom, reset_x - clear, bottom), (reset_x + clear, bottom, right, bottom),
+                        (right, bottom, right, middle - clear), (right, middle + clear, right, top),
+                        (left, top, right, top), (left, bottom, left, top)]:
+            self.wire("met4", *segment, WIRE)
+        for column in (1, 5, 9, SIZE - 2):
+            x = capm_x(column) + UNIT + GAP / 2
+            for edge, inside in ((bottom, capm_y(0) + 0.6), (top, capm_y(SIZE - 1) + UNIT - 0.6)):
+                self.wire("met4", x, edge, x, inside, WIRE)
+                self.via3(x, inside)
 
         # Take the top plate out at the middle of the right edge, between two dummies
-        middle = (capm_y(7) + UNIT + capm_y(8)) / 2
         edge = capm_x(SIZE) + UNIT + RIM + OUTER
-        self.wire("met4", spine, middle, edge - STRIP / 2, middle, STRIP)
+        self.wire("met4", capm_x(SIZE - 1) + centre, middle, edge - WIRE / 2, middle, WIRE)
         self.label("top", "met4", edge - 0.3, middle)
-        return capm_x(SIZE) - GAP / 2, capm_y(0) + UNIT / 2
+        return capm_y(0) + centre
 
-    def dummy_ring(self):
-        """Dummies on vss: met3 joined along each side, top plates tied to it on the outer side."""
+    def dummy_ring(self, reset_x):
+        """Dummies on vss: met3 joined along each side, top plates tied to it on the outer side.
+        The bottom side breaks for the reset wire, the right side for the exit."""
         low, high = -1, SIZE
-        margin = RIM
+        split = int((reset_x - X0) // PITCH)
         sides = [
-            (low, low, low, SIZE - 1, "down"),
+            (low, low, low, split - 1, "down"),
+            (low, low, split, high, "down"),
             (high, high, low, high, "up"),
             (low, high, low, low, "left"),
-            (low, 7, high, high, "right"),
-            (8, high, high, high, "right"),
+            (low, SIZE // 2 - 1, high, high, "right"),
+            (SIZE // 2, high, high, high, "right"),
         ]
         for row0, row1, col0, col1, outward in sides:
-            x0, y0, x1, y1 = rectangle(row0, row1, col0, col1, margin)
+            x0, y0, x1, y1 = rectangle(row0, row1, col0, col1, RIM)
             if outward == "down":
                 y0 -= OUTER
             elif outward == "up":
@@ -190,59 +228,86 @@ class Array(Drawing):
                 else:
                     points = ((x + UNIT / 2, y + UNIT - 0.4), (x + UNIT / 2, y + UNIT + RIM + 0.5))
                 (a, b), (c, d) = points
-                self.wire("met4", a, b, c, d, STRIP)
+                self.wire("met4", a, b, c, d, WIRE)
                 self.via3(a, b)
                 self.via3(c, d)
 
+    def skirt(self, plate, top=None, right=None, bottom=None, left=None):
+        """Met2 bands under a plate's edges, reaching across the gaps on the given sides so far.
+        Across the top and the right gap the band ends under the next plate's met3, which keeps
+        the slit between two bands covered."""
+        x0, y0, x1, y1 = plate
+        ahead = GAP - 2 * RIM - 0.25
+        if top is not None:
+            self.box("met2", x0 + 0.3, y1 - SKIRT_IN, x1 + ahead, y1 + top)
+        if right is not None:
+            self.box("met2", x1 - SKIRT_IN, y0 + 0.3, x1 + right, y1 + (top or 0) - 0.35)
+        if bottom is not None:
+            self.box("met2", x0 + 0.3, y0 - bottom, x1 + ahead, y0 + SKIRT_IN)
+        if left is not None:
+            self.box("met2", x0 - left, y0 + 0.3, x0 + SKIRT_IN, y1 + (top or 0) - 0.35)
+
     def bottom_plates(self, rows, tracks):
-        """Bottom plates, their via2s and their met2 lines down to the channel tracks."""
+        """Bottom plates with their skirts, and met1 lines from them down to the channel."""
         lines = []
+        middle = (capm_y(7) + UNIT + capm_y(8)) / 2
         for net, row0, row1, col0, col1 in plates(rows):
-            if net != "vss":
-                self.box("met3", *rectangle(row0, row1, col0, col1, RIM))
-            if row0 == row1 and row0 not in (7, 8):
+            if net == "vss":
                 continue
-            # Middle-row plates: one via2 in the middle gap, one line under the units below
-            column = col0 + (col1 - col0) // 2 if col1 > col0 else col0
-            single = row0 == row1
+            plate = rectangle(row0, row1, col0, col1, RIM)
+            self.box("met3", *plate)
+            across = GAP - 2 * RIM + 0.1
+            half = (GAP + MIDDLE - 2 * RIM) / 2 - 0.1
+            sides = {"right": across, "left": across if col0 == 0 else None,
+                     "bottom": across if row0 == 0 else half if (row0, row1) == (8, 8) else None,
+                     "top": half if (row0, row1) == (7, 7) else across}
+            self.skirt(plate, **sides)
+            if row0 == row1 and row0 not in (7, 8):
+                # Full rows: tie the skirt in the gap between the first two units
+                self.via2(capm_x(0) + UNIT + GAP / 2, capm_y(row0) + UNIT - 0.2)
+                continue
+            column = col0
             offset = 2.3 if (row0 == 7) == (column < SIZE // 2) else 4.3
             x = capm_x(column) + offset
-            if single and row0 == 7:
-                y = capm_y(7) + UNIT + 0.25
-                self.box("met3", x - 0.25, capm_y(7) + UNIT - 0.05, x + 0.25, y + 0.2)
-            elif single:
-                y = capm_y(8) - 0.25
-                if net == "vss":
-                    # The termination's plate is smaller: reach the tab in met3 down its middle
-                    self.box("met3", x - 0.25, y - 0.2, x + 0.25, capm_y(8) + (UNIT - TERM) / 2)
-                else:
-                    self.box("met3", x - 0.25, y - 0.2, x + 0.25, capm_y(8) + 0.05)
-            else:
-                y = (capm_y(7) + UNIT + capm_y(8)) / 2
-            self.via2(x, y)
-            lines.append((net, x, y, 0.4))
+            if row0 != row1:
+                # Joined middle-row plates: via2s in the gap between the two rows, for the line and,
+                # at the right end, for the skirt
+                self.via2(capm_x(col1) + UNIT - 0.2, middle)
+                lines.append((net, x, middle))
+                continue
+            # A single unit reaches its via2 by a met3 tab into the middle gap
+            inner, step = (capm_y(7) + UNIT, 1) if row0 == 7 else (capm_y(8), -1)
+            self.box("met3", x - 0.25, inner - step * 0.05, x + 0.25, inner + step * 0.45)
+            lines.append((net, x, inner + step * 0.25))
 
-        # Full-row plates: gap lines with a via2 at each row of their bit
+        # The termination's plate is smaller, so its tab runs down to it
+        x, y = term_origin(8, 8)
+        line_x = capm_x(8) + 2.3
+        self.box("met3", line_x - 0.25, capm_y(8) - 0.45, line_x + 0.25, y)
+        lines.append(("vss", line_x, capm_y(8) - 0.25))
+
+        # Full rows share lines in the gaps, with a via stack at every row of their bit
         for bit, places in GAP_LINES.items():
             for column, offset in places:
                 x = capm_x(column) + UNIT + GAP / 2 + offset
-                top = 0
-                for row in range(SIZE):
-                    if row not in (7, 8) and rows[row][0] == bit:
-                        self.via2(x, capm_y(row) + UNIT / 2)
-                        top = capm_y(row) + UNIT / 2
-                lines.append((f"plate{bit}", x, top, 0.4))
+                stacks = [capm_y(row) + UNIT / 2 for row in range(SIZE) if row not in (7, 8) and rows[row][0] == bit]
+                for y in stacks[:-1]:
+                    self.via2(x, y)
+                    self.via(x, y)
+                    self.pad("met1", x, y, 0.4)
+                lines.append((f"plate{bit}", x, stacks[-1]))
 
-        for net, x, y, width in lines:
-            self.pad("met2", x, y, 0.4)
-            self.wire("met2", x, y, x, tracks[net], width)
+        for net, x, y in lines:
+            self.via2(x, y)
+            self.via(x, y)
+            self.pad("met1", x, y, 0.4)
+            self.wire("met1", x, y, x, tracks[net], 0.4)
             self.via(x, tracks[net])
-            self.pad("met1", x, tracks[net], 0.4)
         return lines
 
 
 def channel_tracks():
-    """Met1 tracks under the bottom dummy row, vss lowest."""
+    """Met2 tracks under the bottom dummy row, vss lowest."""
     nets = [f"plate{bit}" for bit in range(8)] + ["vss"]
     top = capm_y(-1) + UNIT - 0.4
     return {net: snap(top - TRACK_PITCH * k) for k, net in enumerate(nets)}
@@ -330,9 +395,10 @@ def driver(drawing, cells, bit, x, tracks, taken):
     p_drains = [cx for net, cx in columns if net == plate]
     drawing.wire("met2", min(drains), N_DRAIN, riser, N_DRAIN, 0.26)
     drawing.wire("met2", min(p_drains), P_DRAIN, riser, P_DRAIN, 0.26)
-    drawing.wire("met2", riser, N_DRAIN, riser, tracks[plate], 0.4)
+    drawing.wire("met2", riser, N_DRAIN, riser, RISER_SWITCH, 0.4)
+    drawing.via(riser, RISER_SWITCH)
+    drawing.wire("met1", riser, RISER_SWITCH, riser, tracks[plate], 0.4)
     drawing.via(riser, tracks[plate])
-    drawing.pad("met1", riser, tracks[plate], 0.4)
     return ntap_x, p_right, riser
 
 
@@ -343,7 +409,10 @@ def reset_switch(drawing, cells, x, top_x, top_y):
     kit_pin(drawing, x + 0.46 + 0.275, 1.17, -0.6)
     drawing.label("reset", "met2", x + 0.735, -0.45)
     gate_x = x + 0.46 + 1.205
-    gate_y, diff_y = 13.0, 14.0
+    # Keep the drain just under the dummy ring, since the wire from it to the top plate
+    # counts fully in the top-plate parasitic
+    diff_y = capm_y(-1) - RIM - OUTER - 0.65 - RESET_W - 0.9
+    gate_y = diff_y - 1.0
     kit_pin(drawing, gate_x, 1.2, gate_y)
     stack_y, source_y = diff_y + RESET_W + 0.9, diff_y + RESET_W + 0.5
     columns, tap_x, right = device(drawing, top_x - SOURCE_DRAIN / 2, diff_y, RESET_W, RESET_L, 1,
@@ -362,7 +431,7 @@ def reset_switch(drawing, cells, x, top_x, top_y):
     drawing.via2(drain_x, stack_y)
     drawing.pad("met3", drain_x, stack_y, 0.5)
     drawing.via3(drain_x, stack_y)
-    drawing.wire("met4", drain_x, stack_y, top_x, top_y, STRIP)
+    drawing.wire("met4", drain_x, stack_y, top_x, top_y, WIRE)
     return right + 0.6
 
 
@@ -383,13 +452,14 @@ def main():
             mirror = rows[SIZE - 1 - row][SIZE - 1 - column]
             assert rows[row][column] == mirror or {rows[row][column], mirror} == {0, "t"}, (row, column)
 
-    # Draw units, dummies, bottom plates and the top plate
+    # Draw units, dummies, bottom plates and the top plate, with the reset wire in a gap near the corner
     drawing = Array("dac_array")
+    reset_x = capm_x(SIZE - 3) + UNIT + GAP / 2
     drawing.units(rows)
-    drawing.dummy_ring()
+    drawing.dummy_ring(reset_x)
     tracks = channel_tracks()
     lines = drawing.bottom_plates(rows, tracks)
-    top_x, top_y = drawing.top_plate(rows)
+    top_y = drawing.top_plate(rows, reset_x)
     print(f"array: {SIZE} x {SIZE} units and a ring of dummies, pitch {PITCH:.2f} um, "
           f"{len(lines)} bottom-plate lines")
 
@@ -405,8 +475,7 @@ def main():
         risers[f"plate{bit}"] = riser
         wells.append((ntap_x, right))
         x += SLICE
-    row_end = x
-    taken = [line_x for _, line_x, _, _ in lines] + list(risers.values()) + [ring_x]
+    taken = [line_x for _, line_x, _ in lines] + list(risers.values()) + [ring_x]
     taken.sort()
     assert all(b - a > 0.65 for a, b in zip(taken, taken[1:])), "riser on a bottom-plate line"
 
@@ -420,24 +489,21 @@ def main():
     drawing.box("met3", strap[0], VREF_BUS[0], left, VREF_BUS[1])
     drawing.label("vref", "met3", sum(strap) / 2, -0.3)
 
-    # Reset switch under the gap right of the last column
-    reset_x = top_x - 6.0
-    reset_switch(drawing, cells, reset_x, top_x, top_y)
+    # Reset switch under its wire
+    reset_cells = reset_x - 6.0
+    reset_switch(drawing, cells, reset_cells, reset_x, top_y)
 
     # Channel tracks, vss tied to the dummies, the termination and the rail
     ends = {}
-    for net, line_x, _, _ in lines:
+    for net, line_x, _ in lines:
         ends.setdefault(net, []).append(line_x)
     for net, riser in risers.items():
         ends[net].append(riser)
     ends.setdefault("vss", []).extend([vss_drop, ring_x])
     for net, xs in ends.items():
-        drawing.wire("met1", min(xs), tracks[net], max(xs), tracks[net], 0.4)
-    drawing.pad("met2", ring_x, tracks["vss"], 0.4)
+        drawing.wire("met2", min(xs), tracks[net], max(xs), tracks[net], 0.4)
     drawing.via2(ring_x, tracks["vss"])
-    drawing.via(ring_x, tracks["vss"])
     drawing.wire("met2", vss_drop, tracks["vss"], vss_drop, 0, 0.3)
-    drawing.via(vss_drop, tracks["vss"])
     drawing.via(vss_drop, 0)
 
     # The lower right dummies are cut off from the ring by the reset wire: tie them to the rail
@@ -451,8 +517,8 @@ def main():
     # Rails across the row, with the kit cells' well
     rail_end = corner_x + 0.3
     drawing.box("met1", vss_drop - 0.3, -0.24, rail_end, 0.24)
-    drawing.box("met1", DRIVER_X - 0.1, 2.48, reset_x + 1.84 + 0.1, 2.96)
-    drawing.box("nwell", DRIVER_X - 0.19, 1.305, reset_x + 1.84 + 0.19, 2.91)
+    drawing.box("met1", DRIVER_X - 0.1, 2.48, reset_cells + 1.84 + 0.1, 2.96)
+    drawing.box("nwell", DRIVER_X - 0.19, 1.305, reset_cells + 1.84 + 0.19, 2.91)
     drawing.label("vss", "met1", vss_drop, 0)
     drawing.label("vdd", "met1", DRIVER_X + 0.23, 2.72)
 
