@@ -153,9 +153,9 @@ class Array(Drawing):
         row, column = next((r, c) for r in range(SIZE) for c in range(SIZE) if rows[r][c] == "t")
         x, y = term_origin(row, column)
         (left, right), = spans[row, "row"]
-        spans[row, "row"] = [(left, x + TERM / 2 + 1.2), (x + TERM + 1.5, right)]
+        spans[row, "row"] = [(left, x + TERM / 2), (x + TERM + 1.5, right)]
         (low, high), = spans[column, "column"]
-        spans[column, "column"] = [(low, y - 1.5), (y + TERM + 1.5, high)]
+        spans[column, "column"] = [(low, capm_y(row) - 1.0), (y + TERM + 1.5, high)]
 
         for (index, kind), pieces in spans.items():
             for a, b in pieces:
@@ -165,7 +165,7 @@ class Array(Drawing):
                     self.wire("met4", capm_x(index) + centre, a, capm_x(index) + centre, b, MESH)
         for row in range(SIZE):
             for column in range(SIZE):
-                for offset in (-1.0, 0.0, 1.0):
+                for offset in (0.0,) if rows[row][column] == "t" else (-1.0, 0.0, 1.0):
                     self.via3(capm_x(column) + centre + offset, capm_y(row) + centre)
 
         # The fence keeps the mesh's outer fringe off the dummies and the substrate. It runs in
@@ -280,9 +280,9 @@ class Array(Drawing):
             self.box("met3", x - 0.25, inner - step * 0.05, x + 0.25, inner + step * 0.45)
             lines.append((net, x, inner + step * 0.25))
 
-        # The termination's plate is smaller, so its tab runs down to it
+        # The termination's plate is smaller, so its tab runs up to it under its middle
         x, y = term_origin(8, 8)
-        line_x = capm_x(8) + 2.3
+        line_x = x + TERM / 2
         self.box("met3", line_x - 0.25, capm_y(8) - 0.45, line_x + 0.25, y)
         lines.append(("vss", line_x, capm_y(8) - 0.25))
 

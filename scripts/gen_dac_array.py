@@ -13,8 +13,15 @@ MIM_GROWTH_UM = 0.15
 
 UNIT_SIDE_UM = 6.6
 
-# Top-plate parasitic at tt with the comparator core, switch and wire load (dac_weight bench)
-TOP_PARASITIC_FF = 63.9
+# Top-plate parasitic at tt from dac_weight on signoff/dac_array.toml: extracted array and
+# core, schematic switch and the bench's wire estimate
+TOP_PARASITIC_FF = 74.0
+
+# The sampling pedestal adds 0.04 to 0.13 % of gain error from slow_cold to fast_hot
+# (switch_leak). Taking this much more off the termination lowers the array's gain error
+# by about 0.1 %, so the sum of both terms sits between -0.10 % at slow_cold and +0.10 %
+# at fast_hot instead of between 0 and +0.20 %.
+CENTRING_FF = 14.3
 
 # Bit drivers from tables/ron_slow_cold.csv, with a unit of 104.5 fF at slow_cold:
 # (pfet_01v8_lvt width, its reason, nfet_01v8 width, its reason)
@@ -50,7 +57,7 @@ def mim_ff(side):
 
 
 def termination_side(parasitic_ff):
-    target = mim_ff(UNIT_SIDE_UM) - parasitic_ff
+    target = mim_ff(UNIT_SIDE_UM) - parasitic_ff - CENTRING_FF
     return round(math.sqrt(target / MIM_FF_PER_UM2) - MIM_GROWTH_UM, 2)
 
 
@@ -104,7 +111,8 @@ def netlist(parasitic_ff):
 
     lines += [
         "",
-        f"* Termination, one unit less the {parasitic_ff:g} fF top-plate parasitic at tt",
+        f"* Termination, one unit less the {parasitic_ff:g} fF top-plate parasitic at tt and {CENTRING_FF:g} fF",
+        "* that centres the gain error of array and sampling pedestal on the corners",
         f"xtermination top vss sky130_fd_pr__cap_mim_m3_1 w={term_side:g} l={term_side:g}",
         "",
         "* Dummy ring, both plates on vss",
@@ -126,7 +134,7 @@ def main():
     term_side = termination_side(args.parasitic_ff)
     print(f"unit {UNIT_SIDE_UM:g} um square, {mim_ff(UNIT_SIDE_UM):.2f} fF at tt")
     print(f"termination {term_side:g} um square, {mim_ff(term_side):.2f} fF at tt "
-          f"for {args.parasitic_ff:g} fF of top-plate parasitic")
+          f"for {args.parasitic_ff:g} fF of top-plate parasitic and {CENTRING_FF:g} fF of centring")
 
     # Write the netlist
     args.output.write_text(netlist(args.parasitic_ff))
