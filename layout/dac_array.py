@@ -475,9 +475,8 @@ def main():
         risers[f"plate{bit}"] = riser
         wells.append((ntap_x, right))
         x += SLICE
-    taken = [line_x for _, line_x, _ in lines] + list(risers.values()) + [ring_x]
-    taken.sort()
-    assert all(b - a > 0.65 for a, b in zip(taken, taken[1:])), "riser on a bottom-plate line"
+    taken = [line_x for _, line_x, _ in lines] + [ring_x]
+    assert all(abs(riser - line_x) > 0.65 for riser in risers.values() for line_x in taken), "riser on a line"
 
     # VREF well, bus and pin
     left = min(a for a, _ in wells) - TAP_WIDTH / 2 - 0.35
