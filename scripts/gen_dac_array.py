@@ -48,8 +48,9 @@ DUMMIES = 4 * 17
 RESET_W = 1.0
 RESET_L = 0.5
 
-# Source and drain extent beyond the gate, for junction area and perimeter
-DIFFUSION_UM = 0.29
+# Source and drain strips beside each gate as drawn, for junction area and perimeter
+DIFFUSION_UM = 0.4
+PULL_UP_FINGERS = {7: 4, 6: 2}
 
 
 def mim_ff(side):
@@ -61,11 +62,14 @@ def termination_side(parasitic_ff):
     return round(math.sqrt(target / MIM_FF_PER_UM2) - MIM_GROWTH_UM, 2)
 
 
-def mosfet(name, drain, gate, source, body, model, width, length, reason):
-    area = width * DIFFUSION_UM
-    perimeter = 2 * (width + DIFFUSION_UM)
+def mosfet(name, drain, gate, source, body, model, width, length, reason, fingers=1):
+    # Sources at both ends of the fingers, one strip between each two fingers
+    strip = width / fingers
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    area, perimeter = strip * DIFFUSION_UM, 2 * (strip + DIFFUSION_UM)
     return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
+            f"ad={drains * area:.4g} as={sources * area:.4g} pd={drains * perimeter:.4g} "
+            f"ps={sources * perimeter:.4g} $ {reason}")
 
 
 def netlist(parasitic_ff):
@@ -96,7 +100,7 @@ def netlist(parasitic_ff):
             f"xref_inverter{bit} ref{bit} vss vss vdd vdd pgate{bit} sky130_fd_sc_hd__inv_1",
             f"xgnd_buffer{bit} gnd{bit} vss vss vdd vdd ngate{bit} sky130_fd_sc_hd__buf_1",
             mosfet(f"xpull_up{bit}", f"plate{bit}", f"pgate{bit}", "vref", "vref",
-                   "pfet_01v8_lvt", pfet_w, PFET_L, pfet_reason),
+                   "pfet_01v8_lvt", pfet_w, PFET_L, pfet_reason, PULL_UP_FINGERS.get(bit, 1)),
             mosfet(f"xpull_down{bit}", f"plate{bit}", f"ngate{bit}", "vss", "vss",
                    "nfet_01v8", nfet_w, NFET_L, nfet_reason),
         ]
