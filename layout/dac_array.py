@@ -65,6 +65,8 @@ VREF_BUS = (14.3, 17.0)
 RISER_SWITCH = 18.8
 TRACK_PITCH = 0.7
 
+BOTTOM_EDGE = -0.6
+
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__tapvpwrvgnd_1"]
 
 
@@ -99,6 +101,12 @@ def plates(rows):
                 found.append(("vss" if bit == "t" else f"plate{bit}", row, row, column, column))
         column = end + 1
     return found
+
+
+def exit_row():
+    """The row above the gap nearest the middle of the cell's height, drivers included."""
+    middle = (BOTTOM_EDGE + capm_y(SIZE) + UNIT + RIM + OUTER) / 2
+    return min(range(1, SIZE), key=lambda row: abs(capm_y(row) - GAP / 2 - middle))
 
 
 def rectangle(row0, row1, col0, col1, margin):
@@ -172,7 +180,7 @@ class Array(Drawing):
         # the gaps around the units and is tied to the bit 7 rows at the bottom and the top.
         left, right = capm_x(0) - GAP / 2, capm_x(SIZE - 1) + UNIT + GAP / 2
         bottom, top = capm_y(0) - GAP / 2, capm_y(SIZE - 1) + UNIT + GAP / 2
-        middle = (capm_y(SIZE // 2 - 1) + UNIT + capm_y(SIZE // 2)) / 2
+        middle = capm_y(exit_row()) - GAP / 2
         clear = WIRE + 0.5
         for segment in [(left, bottom, reset_x - clear, bottom), (reset_x + clear, bottom, right, bottom),
                         (right, bottom, right, middle - clear), (right, middle + clear, right, top),
@@ -184,7 +192,7 @@ class Array(Drawing):
                 self.wire("met4", x, edge, x, inside, WIRE)
                 self.via3(x, inside)
 
-        # Take the top plate out at the middle of the right edge, between two dummies
+        # Take the top plate out near the middle of the right edge, between two dummies
         edge = capm_x(SIZE) + UNIT + RIM + OUTER
         self.wire("met4", capm_x(SIZE - 1) + centre, middle, edge - WIRE / 2, middle, WIRE)
         self.label("top", "met4", edge - 0.3, middle)
@@ -200,8 +208,8 @@ class Array(Drawing):
             (low, low, split, high, "down"),
             (high, high, low, high, "up"),
             (low, high, low, low, "left"),
-            (low, SIZE // 2 - 1, high, high, "right"),
-            (SIZE // 2, high, high, high, "right"),
+            (low, exit_row() - 1, high, high, "right"),
+            (exit_row(), high, high, high, "right"),
         ]
         for row0, row1, col0, col1, outward in sides:
             x0, y0, x1, y1 = rectangle(row0, row1, col0, col1, RIM)
@@ -356,10 +364,10 @@ def driver(drawing, cells, bit, x, tracks, taken):
     drawing.place(cells["sky130_fd_sc_hd__tapvpwrvgnd_1"], x, 0)
     drawing.place(cells["sky130_fd_sc_hd__inv_1"], x + 0.46, 0)
     drawing.place(cells["sky130_fd_sc_hd__buf_1"], x + 1.84, 0)
-    kit_pin(drawing, x + 0.46 + 0.445, 1.195, -0.6)
-    drawing.label(f"ref{bit}", "met2", x + 0.905, -0.45)
-    kit_pin(drawing, x + 1.84 + 0.275, 1.17, -0.6)
-    drawing.label(f"gnd{bit}", "met2", x + 2.115, -0.45)
+    kit_pin(drawing, x + 0.46 + 0.445, 1.195, BOTTOM_EDGE)
+    drawing.label(f"ref{bit}", "met2", x + 0.905, BOTTOM_EDGE + 0.15)
+    kit_pin(drawing, x + 1.84 + 0.275, 1.17, BOTTOM_EDGE)
+    drawing.label(f"gnd{bit}", "met2", x + 2.115, BOTTOM_EDGE + 0.15)
     pgate_x = x + 0.46 + 0.905
     kit_pin(drawing, pgate_x, 1.9, P_GATE)
     ngate_x = x + 1.84 + 1.205
@@ -406,8 +414,8 @@ def reset_switch(drawing, cells, x, top_x, top_y):
     """Reset buffer and nfet, its drain stacked up to the top-plate wire in met4."""
     drawing.place(cells["sky130_fd_sc_hd__tapvpwrvgnd_1"], x, 0)
     drawing.place(cells["sky130_fd_sc_hd__buf_1"], x + 0.46, 0)
-    kit_pin(drawing, x + 0.46 + 0.275, 1.17, -0.6)
-    drawing.label("reset", "met2", x + 0.735, -0.45)
+    kit_pin(drawing, x + 0.46 + 0.275, 1.17, BOTTOM_EDGE)
+    drawing.label("reset", "met2", x + 0.735, BOTTOM_EDGE + 0.15)
     gate_x = x + 0.46 + 1.205
     # Keep the drain just under the dummy ring, since the wire from it to the top plate
     # counts fully in the top-plate parasitic
@@ -484,9 +492,9 @@ def main():
     drawing.box("nwell", left, P_DIFF - 0.35, right, P_DIFF + max(d[1] for d in DRIVERS.values()) + 0.35)
     drawing.box("met3", left, VREF_BUS[0], right, VREF_BUS[1])
     strap = (DRIVER_X - 3.4, DRIVER_X - 0.4)
-    drawing.box("met3", strap[0], -0.6, strap[1], VREF_BUS[1])
+    drawing.box("met3", strap[0], BOTTOM_EDGE, strap[1], VREF_BUS[1])
     drawing.box("met3", strap[0], VREF_BUS[0], left, VREF_BUS[1])
-    drawing.label("vref", "met3", sum(strap) / 2, -0.3)
+    drawing.label("vref", "met3", sum(strap) / 2, BOTTOM_EDGE + 0.3)
 
     # Reset switch under its wire
     reset_cells = reset_x - 6.0
@@ -502,7 +510,7 @@ def main():
     for net, xs in ends.items():
         drawing.wire("met2", min(xs), tracks[net], max(xs), tracks[net], 0.4)
     drawing.via2(ring_x, tracks["vss"])
-    drawing.wire("met2", vss_drop, tracks["vss"], vss_drop, 0, 0.3)
+    drawing.wire("met2", vss_drop, tracks["vss"], vss_drop, BOTTOM_EDGE, 0.3)
     drawing.via(vss_drop, 0)
 
     # The lower right dummies are cut off from the ring by the reset wire: tie them to the rail
@@ -518,8 +526,12 @@ def main():
     drawing.box("met1", vss_drop - 0.3, -0.24, rail_end, 0.24)
     drawing.box("met1", DRIVER_X - 0.1, 2.48, reset_cells + 1.84 + 0.1, 2.96)
     drawing.box("nwell", DRIVER_X - 0.19, 1.305, reset_cells + 1.84 + 0.19, 2.91)
-    drawing.label("vss", "met1", vss_drop, 0)
-    drawing.label("vdd", "met1", DRIVER_X + 0.23, 2.72)
+    # Take vdd down to the bottom edge beside the first tap
+    vdd_x = DRIVER_X + 0.23
+    drawing.via(vdd_x, 2.72)
+    drawing.wire("met2", vdd_x, 2.72, vdd_x, BOTTOM_EDGE, 0.3)
+    drawing.label("vss", "met2", vss_drop, BOTTOM_EDGE + 0.15)
+    drawing.label("vdd", "met2", vdd_x, BOTTOM_EDGE + 0.15)
 
     write(drawing, args.output)
 

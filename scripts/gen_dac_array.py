@@ -15,7 +15,7 @@ UNIT_SIDE_UM = 6.6
 
 # Top-plate parasitic at tt from dac_weight on signoff/dac_array.toml: extracted array and
 # core, schematic switch and the bench's wire estimate
-TOP_PARASITIC_FF = 74.0
+TOP_PARASITIC_FF = 74.1
 
 # The sampling pedestal adds 0.04 to 0.13 % of gain error from slow_cold to fast_hot
 # (switch_leak). Taking this much more off the termination lowers the array's gain error
