@@ -222,6 +222,8 @@ class Array(Drawing):
             else:
                 x1 += OUTER
             self.box("met3", x0, y0, x1, y1)
+
+        # Tie each dummy's top plate to the ring on its outer side
         for row in range(low, high + 1):
             for column in range(low, high + 1):
                 if low < row < high and low < column < high:
@@ -274,9 +276,8 @@ class Array(Drawing):
                 # Full rows: tie the skirt in the gap between the first two units
                 self.via2(capm_x(0) + UNIT + GAP / 2, capm_y(row0) + UNIT - 0.2)
                 continue
-            column = col0
-            offset = 2.3 if (row0 == 7) == (column < SIZE // 2) else 4.3
-            x = capm_x(column) + offset
+            offset = 2.3 if (row0 == 7) == (col0 < SIZE // 2) else 4.3
+            x = capm_x(col0) + offset
             if row0 != row1:
                 # Joined middle-row plates: via2s in the gap between the two rows, for the line and,
                 # at the right end, for the skirt
@@ -373,7 +374,7 @@ def driver(drawing, cells, bit, x, tracks, taken):
     ngate_x = x + 1.84 + 1.205
     kit_pin(drawing, ngate_x, 1.2, N_GATE)
 
-    # Pull-down, drain on the left, vss tap on the right
+    # Draw the pull-down, drain on the left, vss tap on the right
     plate = f"plate{bit}"
     columns, tap_x, right = device(drawing, x + 3.6, N_DIFF, nfet_w, NFET_L, 1, [plate, "vss"], "ngate",
                                    (N_DRAIN, N_SOURCE, N_GATE, N_SOURCE), ("psdm", "right"), False)
@@ -385,7 +386,7 @@ def driver(drawing, cells, bit, x, tracks, taken):
     drawing.via(tap_x, 0)
     drains = [cx for net, cx in columns if net == plate]
 
-    # Pull-up, vref tap on the left
+    # Draw the pull-up, vref tap on the left
     columns, ntap_x, p_right = device(drawing, x + 2.4, P_DIFF, finger_w, PFET_L, fingers, ["vref", plate],
                                       "pgate", (P_SOURCE, P_DRAIN, P_GATE, P_SOURCE), ("nsdm", "left"), True)
     gates = [cx for net, cx in columns if net == "pgate"]
@@ -395,8 +396,7 @@ def driver(drawing, cells, bit, x, tracks, taken):
     for source_x in sources:
         drawing.via2(source_x, P_SOURCE)
 
-    # Plate: both drains to one met2 riser, up to the channel track
-    # Step the riser clear of the bottom-plate lines that come down from the array
+    # Join both drains on one riser up to the channel track, clear of the lines from the array
     riser = max(right, p_right) + 0.6
     while any(abs(riser - line_x) < 0.9 for line_x in taken):
         riser += 0.5
@@ -423,7 +423,7 @@ def reset_switch(drawing, cells, x, top_x, top_y):
     gate_y = diff_y - 1.0
     kit_pin(drawing, gate_x, 1.2, gate_y)
     stack_y, source_y = diff_y + RESET_W + 0.9, diff_y + RESET_W + 0.5
-    columns, tap_x, right = device(drawing, top_x - SOURCE_DRAIN / 2, diff_y, RESET_W, RESET_L, 1,
+    columns, tap_x, _ = device(drawing, top_x - SOURCE_DRAIN / 2, diff_y, RESET_W, RESET_L, 1,
                                    ["top", "vss"], "reset_gate", (stack_y, source_y, gate_y, source_y),
                                    ("psdm", "right"), False)
     drain_x = min(cx for net, cx in columns if net == "top")
@@ -440,7 +440,6 @@ def reset_switch(drawing, cells, x, top_x, top_y):
     drawing.pad("met3", drain_x, stack_y, 0.5)
     drawing.via3(drain_x, stack_y)
     drawing.wire("met4", drain_x, stack_y, top_x, top_y, WIRE)
-    return right + 0.6
 
 
 def main():
@@ -448,6 +447,7 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "build/gds/dac_array.gds"))
     args = parser.parse_args()
 
+    # Check the unit counts and the point symmetry
     rows = grid()
     counts = {}
     for bits in rows:
@@ -486,7 +486,7 @@ def main():
     taken = [line_x for _, line_x, _ in lines] + [ring_x]
     assert all(abs(riser - line_x) > 0.65 for riser in risers.values() for line_x in taken), "riser on a line"
 
-    # VREF well, bus and pin
+    # Draw the VREF well, bus and pin
     left = min(a for a, _ in wells) - TAP_WIDTH / 2 - 0.35
     right = max(b for _, b in wells) + 0.35
     drawing.box("nwell", left, P_DIFF - 0.35, right, P_DIFF + max(d[1] for d in DRIVERS.values()) + 0.35)
@@ -496,11 +496,11 @@ def main():
     drawing.box("met3", strap[0], VREF_BUS[0], left, VREF_BUS[1])
     drawing.label("vref", "met3", sum(strap) / 2, BOTTOM_EDGE + 0.3)
 
-    # Reset switch under its wire
+    # Place the reset switch under its wire
     reset_cells = reset_x - 6.0
     reset_switch(drawing, cells, reset_cells, reset_x, top_y)
 
-    # Channel tracks, vss tied to the dummies, the termination and the rail
+    # Run the channel tracks, and tie vss to the dummies, the termination and the rail
     ends = {}
     for net, line_x, _ in lines:
         ends.setdefault(net, []).append(line_x)
@@ -513,7 +513,7 @@ def main():
     drawing.wire("met2", vss_drop, tracks["vss"], vss_drop, BOTTOM_EDGE, 0.3)
     drawing.via(vss_drop, 0)
 
-    # The lower right dummies are cut off from the ring by the reset wire: tie them to the rail
+    # Tie the lower right dummies to the rail, since the reset wire cuts them off the ring
     corner_x = capm_x(SIZE) + UNIT + RIM + OUTER / 2
     corner_y = capm_y(-1) + UNIT / 2
     drawing.via2(corner_x, corner_y)
@@ -521,11 +521,12 @@ def main():
     drawing.wire("met2", corner_x, corner_y, corner_x, 0, 0.3)
     drawing.via(corner_x, 0)
 
-    # Rails across the row, with the kit cells' well
+    # Run the rails across the row, with the kit cells' well
     rail_end = corner_x + 0.3
     drawing.box("met1", vss_drop - 0.3, -0.24, rail_end, 0.24)
     drawing.box("met1", DRIVER_X - 0.1, 2.48, reset_cells + 1.84 + 0.1, 2.96)
     drawing.box("nwell", DRIVER_X - 0.19, 1.305, reset_cells + 1.84 + 0.19, 2.91)
+
     # Take vdd down to the bottom edge beside the first tap
     vdd_x = DRIVER_X + 0.23
     drawing.via(vdd_x, 2.72)
