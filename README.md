@@ -28,6 +28,8 @@ The comparator core (preamp and latch) is drawn: `scripts/draw_core.py` writes `
 
 The core layout (`make plot`, from `scripts/plot_core.py`): from the bottom, the loads and the cross pair as two rows of a quad, the input pair common-centroid with a dummy finger at each end in its own n-well tied to the common source, the tail, then the latch, mirrored about its vertical axis. Each pair's routing is mirrored too, and a guard ring and taps surround the core. `signoff run signoff/core.toml` signs it off alone: Magic and KLayout DRC, netgen LVS, extraction, and match on the extracted core with 30 fixed-seed samples at every corner.
 
+The capacitor array is drawn too (`layout/dac_array.py`, 146.6 x 165.6 um): 16 x 16 units of sky130_fd_pr__cap_mim_m3_1, each its own instance, in rows whose bottom plates are shared by one bit (7, 6, 7, 5, 7, 6, 7 from the bottom, mirrored above the middle), two middle rows that split bits 4 to 0 point-symmetrically with bit 0 and the termination at the centre, and a ring of 68 dummies with both plates on vss. The top plate is a met4 mesh over the unit centres inside a fence on the bit 7 plate, with met2 skirts of the bottom plates under every gap, and leaves at the right edge near its middle. The bottom plates reach the drivers by met1 lines under the array and met2 tracks under the bottom dummy row, and the drivers and the reset switch sit along the bottom edge with every other port. `signoff run signoff/dac_array.toml` signs the array off alone, with the extracted core and the switch's schematic as loads: DRC, LVS, extraction, and array_gain at fast_hot. The converter's benches still simulate the array from its schematic until its layout is listed in `signoff/asar8.toml`.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/asar8.toml` (and `signoff/core.toml` for the core alone) of this revision, which ended SIGNOFF PASS; both do. Each row is measured by the bench of its name, except comp_hold and run_codes (hold bench), tail_headroom (core_headroom), track (switch_ron), plate_levels (dac_levels), digitize_stretch (digitize), ramp_typical (ramp), logic_bench and logic_reset (logic), gate_level (gates) and flip_flops, route, setup_slack and hold_slack (flow). The Source column says what was simulated: "extracted" is the converter on transistors with the core extracted from its layout and the other blocks from their schematics; "model" is the real-number model with parameters from block runs of that same view at the same corner and sample; "RTL", "routed" and "OpenSTA" are the logic in Icarus, its routed netlist in Icarus on the kit's cell models, and OpenSTA on the routed netlist with its parasitics at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners with a 5 % derate. Where a row takes samples, the figure is the worst of them. `doc/extracted.rst` sets the extracted figures for offset, comp_hold and the convert residuals beside the schematic's.
@@ -62,7 +64,7 @@ Every figure below comes from one `signoff run signoff/asar8.toml` (and `signoff
 
 The six held inputs 537.790, 799.560, 617.310, 374.780, 143.500 and 1.120 mV convert to 171, 255, 197, 119, 45 and 0 at tt. The input of 537.790 mV lies 0.29 mV (0.09 LSB) above the threshold of code 172, and the extracted core's systematic offset at tt is +0.28 mV, so 171 there is within the row; the schematic core gives 172. Of the run power at tt, the routed logic draws 2.46 uW, and of the sleep current at fast_hot 1.11 uA, measured once in copies of the run and sleep benches with a meter in the logic's supply (extracted core). The logic, flow and gate-level rows are judged once, not at each corner, for the reasons in `signoff/asar8.limits.toml`; the flow's slow and fast corners are its own Liberty corners. Each model row's worst sample and its figures at every corner are in `doc/model.rst`, and the logic's in `doc/logic.rst`. The figures at the crossings of the supply and temperature range are in `doc/crossings.rst`: every row is met there too.
 
-Four planted faults check that the rows can fail. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and `signoff run` applies it to a copy of the project and reruns the row that must catch it: `swapped_preamp_inputs` (the comparator's inputs swapped, convert_typical gives 255 codes of error), `short_bit6_group` (DAC2's bit-6 group one unit short in the array generator, ramp_typical gives 1.018 LSB of DNL on the model), `decode_bit_index` (the plate decode reads the shift register one place off, logic_bench counts 7,203 failed checks) and, in `signoff/core.toml`, `latch_cross_same_side` (the gate of one latch PMOS drawn on its own drain instead of the other side, caught by LVS).
+Five planted faults check that the rows can fail. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, and `signoff run` applies it to a copy of the project and reruns the row that must catch it: `swapped_preamp_inputs` (the comparator's inputs swapped, convert_typical gives 255 codes of error), `short_bit6_group` (DAC2's bit-6 group one unit short in the array generator, ramp_typical gives 1.018 LSB of DNL on the model), `decode_bit_index` (the plate decode reads the shift register one place off, logic_bench counts 7,203 failed checks) in `signoff/core.toml`, `latch_cross_same_side` (the gate of one latch PMOS drawn on its own drain instead of the other side, caught by LVS) and, in `signoff/dac_array.toml`, `mesh_on_fence` (the rows of the top-plate mesh drawn one column too far to the left, onto the bit 7 fence, caught by LVS).
 
 ## Margins
 
