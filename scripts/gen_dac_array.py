@@ -13,8 +13,15 @@ MIM_GROWTH_UM = 0.15
 
 UNIT_SIDE_UM = 6.6
 
-# Top-plate parasitic at tt with the comparator core, switch and wire load (dac_weight bench)
-TOP_PARASITIC_FF = 63.9
+# Top-plate parasitic at tt from dac_weight on signoff/dac_array.toml: extracted array and
+# core, schematic switch and the bench's wire estimate
+TOP_PARASITIC_FF = 74.1
+
+# The sampling pedestal adds 0.04 to 0.13 % of gain error from slow_cold to fast_hot
+# (switch_leak). Taking this much more off the termination lowers the array's gain error
+# by about 0.1 %, so the sum of both terms sits between -0.10 % at slow_cold and +0.10 %
+# at fast_hot instead of between 0 and +0.20 %.
+CENTRING_FF = 14.3
 
 # Bit drivers from tables/ron_slow_cold.csv, with a unit of 104.5 fF at slow_cold:
 # (pfet_01v8_lvt width, its reason, nfet_01v8 width, its reason)
@@ -35,11 +42,15 @@ DRIVERS = {
 PFET_L = 0.35
 NFET_L = 0.15
 
+# Dummy ring around the 16 x 16 units, both plates on vss
+DUMMIES = 4 * 17
+
 RESET_W = 1.0
 RESET_L = 0.5
 
-# Source and drain extent beyond the gate, for junction area and perimeter
-DIFFUSION_UM = 0.29
+# Source and drain strips beside each gate as drawn, for junction area and perimeter
+DIFFUSION_UM = 0.4
+PULL_UP_FINGERS = {7: 4, 6: 2}
 
 
 def mim_ff(side):
@@ -47,15 +58,18 @@ def mim_ff(side):
 
 
 def termination_side(parasitic_ff):
-    target = mim_ff(UNIT_SIDE_UM) - parasitic_ff
+    target = mim_ff(UNIT_SIDE_UM) - parasitic_ff - CENTRING_FF
     return round(math.sqrt(target / MIM_FF_PER_UM2) - MIM_GROWTH_UM, 2)
 
 
-def mosfet(name, drain, gate, source, body, model, width, length, reason):
-    area = width * DIFFUSION_UM
-    perimeter = 2 * (width + DIFFUSION_UM)
+def mosfet(name, drain, gate, source, body, model, width, length, reason, fingers=1):
+    # Sources at both ends of the fingers, one strip between each two fingers
+    strip = width / fingers
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    area, perimeter = strip * DIFFUSION_UM, 2 * (strip + DIFFUSION_UM)
     return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
+            f"ad={drains * area:.4g} as={sources * area:.4g} pd={drains * perimeter:.4g} "
+            f"ps={sources * perimeter:.4g} $ {reason}")
 
 
 def netlist(parasitic_ff):
@@ -86,7 +100,7 @@ def netlist(parasitic_ff):
             f"xref_inverter{bit} ref{bit} vss vss vdd vdd pgate{bit} sky130_fd_sc_hd__inv_1",
             f"xgnd_buffer{bit} gnd{bit} vss vss vdd vdd ngate{bit} sky130_fd_sc_hd__buf_1",
             mosfet(f"xpull_up{bit}", f"plate{bit}", f"pgate{bit}", "vref", "vref",
-                   "pfet_01v8_lvt", pfet_w, PFET_L, pfet_reason),
+                   "pfet_01v8_lvt", pfet_w, PFET_L, pfet_reason, PULL_UP_FINGERS.get(bit, 1)),
             mosfet(f"xpull_down{bit}", f"plate{bit}", f"ngate{bit}", "vss", "vss",
                    "nfet_01v8", nfet_w, NFET_L, nfet_reason),
         ]
@@ -101,8 +115,12 @@ def netlist(parasitic_ff):
 
     lines += [
         "",
-        f"* Termination, one unit less the {parasitic_ff:g} fF top-plate parasitic at tt",
+        f"* Termination, one unit less the {parasitic_ff:g} fF top-plate parasitic at tt and {CENTRING_FF:g} fF",
+        "* that centres the gain error of array and sampling pedestal on the corners",
         f"xtermination top vss sky130_fd_pr__cap_mim_m3_1 w={term_side:g} l={term_side:g}",
+        "",
+        "* Dummy ring, both plates on vss",
+        *[f"xdummy{index} vss vss sky130_fd_pr__cap_mim_m3_1 {unit}" for index in range(DUMMIES)],
         "",
         ".ends dac_array",
     ]
@@ -120,7 +138,7 @@ def main():
     term_side = termination_side(args.parasitic_ff)
     print(f"unit {UNIT_SIDE_UM:g} um square, {mim_ff(UNIT_SIDE_UM):.2f} fF at tt")
     print(f"termination {term_side:g} um square, {mim_ff(term_side):.2f} fF at tt "
-          f"for {args.parasitic_ff:g} fF of top-plate parasitic")
+          f"for {args.parasitic_ff:g} fF of top-plate parasitic and {CENTRING_FF:g} fF of centring")
 
     # Write the netlist
     args.output.write_text(netlist(args.parasitic_ff))
