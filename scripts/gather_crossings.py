@@ -182,9 +182,10 @@ def main():
         "",
         "The rows of ``signoff/asar8.toml`` are judged at tt, slow_cold and fast_hot. The specification's",
         "range is 1.62 to 1.98 V and -40 to 125 C, so the blocks' short benches are also run once at the",
-        "crossings below, outside CI. The comparator core is simulated as extracted from its layout",
-        "(``build/gds/core.gds``, capacitance only), and the other blocks from their schematics with junction",
-        "areas and estimated wire loads. Every figure in this document comes from such a run.",
+        "crossings below, outside CI. Every analog leaf (the core, both arrays, the switch and its dummy,",
+        "the bias) is simulated as Magic extracts it from its layout in ``build/gds/``, and every kit cell",
+        "from the kit's layout, all with capacitance only. The wiring between the blocks is the converter",
+        "top's estimated loads. Every figure in this document comes from such a run.",
         "",
     ]
     lines += table(
