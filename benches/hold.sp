@@ -23,7 +23,7 @@ set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp)
 
 * Stop once the second code has been read at the fall of eoc
-* Cap the step at 20 ns, as in the run bench (a 5 ns cap moved comp_hold by 2 ps)
+* Cap the step at 20 ns, as in the run bench (a 5 ns cap gave the same comp hold and codes)
 tran 1n 13.3u 0 20n
 set wr_singlescale
 set wr_vecnames

@@ -22,8 +22,8 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 .control
 set num_threads=1
 save vmeter_vdd#branch vmeter_ref#branch
-* Cap the step at 20 ns. Caps of 2.5, 10, 20 and 50 ns gave 2.663, 2.657, 2.669 and
-* 2.669 uA at fast_hot, and 5 ns 2.618 uA with 2,951 time points, 40 % more CPU time.
+* Cap the step at 20 ns. Caps of 2.5, 5, 10 and 50 ns gave 2.623, 2.618, 2.617 and
+* 2.628 uA at fast_hot against 2.628 uA at 20 ns, and 5 ns took twice the CPU time.
 tran 1n 12u 0 20n
 meas tran vdd_avg avg vmeter_vdd#branch from=2u to=12u
 meas tran ref_avg avg vmeter_ref#branch from=2u to=12u
