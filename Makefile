@@ -48,11 +48,11 @@ datasheet-plots: all
 	signoff sim signoff/asar8.toml digitize --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/digitize
 	$(PYTHON) scripts/plot_datasheet.py \
 		--convert $(PLOT_RUNS)/convert/spec/convert/tt/convert.txt \
-		--convert-run "convert at tt, extracted core, other blocks schematic" \
+		--convert-run "convert at tt, extracted, wiring between blocks estimated" \
 		--ramp $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_inputs.txt $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_codes.txt \
-		--ramp-run "ramp at tt, model, no mismatch" \
+		--ramp-run "ramp at tt, model from extracted block runs, no mismatch" \
 		--tone $(PLOT_RUNS)/digitize/spec/digitize/tt/tone_codes.txt --cycles 205 \
-		--tone-run "digitize at tt, model, no mismatch"
+		--tone-run "digitize at tt, model from extracted block runs, no mismatch"
 
 # Rebuild the sizing tables from ngspice sweeps
 tables:

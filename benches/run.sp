@@ -27,7 +27,7 @@ xload data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd 0 output_load
 set num_threads=1
 save v(clk) v(pd) v(eoc) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xadc.comp) v(vdd) v(vref_macro) vmeter_vdd#branch vmeter_ref#branch
 * Cap the step at 20 ns, since trtol sets it at the edges. A 5 ns cap gave the same
-* power to 0.001 % and the same codes at 1.4 times the CPU time.
+* power to 0.001 % and the same codes at 1.2 times the CPU time.
 tran 1n 17.8u 0 20n
 
 * Average from the rise of the first eoc, at 7.75 us, over exactly two

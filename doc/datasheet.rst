@@ -4,8 +4,8 @@ asar8 datasheet
 asar8 is an 8-bit successive-approximation ADC hard macro for SKY130 (sky130A, sky130_fd_pr and
 sky130_fd_sc_hd). It converts a single-ended input from 0 to VREF at 200 kS/s from a 2 MHz clock,
 ten clock cycles a conversion. The transfer truncates, so the code is floor(VIN / LSB) with
-LSB = VREF / 256, which is 3.125 mV at the nominal VREF of 800 mV. It draws 28.5 uW while converting
-at the typical corner, and 1.49 uA in power-down at the fast corner, 1.98 V and 125 C.
+LSB = VREF / 256, which is 3.125 mV at the nominal VREF of 800 mV. It draws 31.1 uW while converting
+at the typical corner, and 2.63 uA in power-down at the fast corner, 1.98 V and 125 C.
 
 Inside the macro, a CMOS transmission gate samples VIN onto the top plate of a binary-weighted
 capacitor array (DAC2). A second, identical array (DAC1) holds its top plate at VREF/2 during the
@@ -136,7 +136,7 @@ tracking phase. A code therefore appears on DATA eight cycles after the edge tha
 stays there for ten cycles.
 
 VIN must have settled by the sampling edge. The converter tracks for 1 us at 2 MHz, and with a
-1 kOhm source the tracking error after 1 us is 0.019 LSB at slow_cold. Keep VIN between 0 and
+1 kOhm source the tracking error after 1 us is 0.033 LSB at slow_cold. Keep VIN between 0 and
 VREF. Below the first threshold (3.125 mV) the code is 0 and above the last (796.875 mV) it is 255.
 
 Power-down and wake
@@ -156,16 +156,17 @@ From then on a code arrives every ten cycles.
 .. figure:: timing.png
 
    Wake and the first two conversions (537.790 mV and 799.560 mV), from the record of
-   ``signoff sim signoff/asar8.toml convert --corner tt``, extracted core, logic as RTL in
-   d_cosim. The counts and the PD setup are read from the record by ``scripts/plot_datasheet.py``.
+   ``signoff sim signoff/asar8.toml convert --corner tt -j 1`` (``make datasheet-plots``), extracted,
+   logic as RTL in d_cosim. The counts and the PD setup are read from the record by
+   ``scripts/plot_datasheet.py``.
 
 The figure below shows one conversion inside the macro. Z is the top plate of DAC2 and Y that of
 DAC1. Y stays at ground while the converter tracks and rests at VREF/2 from the sampling edge on,
 while the binary search moves Z towards it. The latch fires in the low half of CLK in each trial
 cycle. Its clock passes through four kit delay cells, so that ``comp`` holds past the rising edge
 that captures it. The input of 537.790 mV
-lies 0.29 mV above the threshold of code 172, and the extracted core's systematic offset at tt
-(+0.28 mV) turns the bit 2 decision, which gives 171.
+lies 0.29 mV above the threshold of code 172. At the bit 2 decision Z - Y is +0.25 mV, below the
+comparator's systematic offset at tt (+0.28 mV), so that decision goes low and gives 171.
 
 .. figure:: conversion.png
 
@@ -186,19 +187,29 @@ range, and the other cells are left blank. Each figure names its bench and its r
    * - Run
      - Command
    * - sign-off
-     - ``signoff run signoff/asar8.toml`` of the revision in the README's results table
+     - ``signoff run signoff/asar8.toml`` of the revision in the README's results table, which
+       ended SIGNOFF PASS
+   * - leaf sign-off
+     - ``signoff run signoff/CELL.toml`` for each drawn leaf (see Layout), each SIGNOFF PASS at this
+       revision
    * - crossings
-     - ``make crossings``, whose figures at the signoff corners are in ``doc/crossings.rst``
+     - ``make crossings`` at this revision, whose figures at the signoff corners are in
+       ``doc/crossings.rst``
    * - analysis
-     - ``signoff sim analysis/asar8.toml decision --corner NAME`` (``doc/extracted.rst``)
+     - ``signoff sim analysis/asar8.toml decision --corner NAME -j 1`` at this revision, run for this
+       datasheet
    * - block
      - ``signoff sim signoff/asar8.toml BENCH --corner NAME -j 1`` at this revision, run for this
        datasheet
 
-Every transistor figure is labelled with its view. "Extracted core" means the whole converter
-with the comparator core as Magic extracts it from its layout and every other block from its
-schematic, with junction areas and estimated wire loads. "Extracted core as load" means a block bench
-whose block is loaded by the extracted core.
+Every transistor figure comes from one view, labelled "extracted". Each analog leaf (the comparator
+core, both arrays, the sampling switch and its dummy, the bias) is simulated as Magic extracts it
+from its layout, and every kit cell (the latch delay cells, DAC1's sample inverter, the logic's
+cells, the benches' interface cells) as Magic extracts it from the kit's layout, both with
+capacitance only. The wiring between blocks is estimated, as the fixed loads of the converter top
+(``spice/asar8.spice``). A block bench takes its block and the blocks that load it in the same view.
+"Logic as kit cells" marks the run, hold and sleep benches, which take the routed logic as kit cells
+without its wire parasitics. The convert and wake benches run the logic as RTL in d_cosim.
 
 .. list-table::
    :header-rows: 1
@@ -217,106 +228,119 @@ whose block is loaded by the extracted core.
      - 1
      - codes
      - at most 1
-     - convert, sign-off, extracted core
+     - convert, sign-off, extracted
    * - Rising CLK edges from PD release to the first valid code
      - 15
      - 15
      - 15
      - cycles
      - at most 20
-     - wake, sign-off, extracted core
+     - wake, sign-off, extracted
    * - Gain error, array and sampling pedestal together
-     - -0.000
-     - +0.110
-     - +0.195
+     - -0.095
+     - +0.016
+     - +0.102
      - %
      - 0.2 (budget)
-     - dac_weight and switch_leak, crossings, extracted core as load
+     - dac_weight and switch_leak, crossings, extracted
    * - Comparator offset, systematic
      - +0.108
      - +0.276
      - +0.489
      - mV
      - 1 (budget)
-     - match with no mismatch, crossings, extracted core
+     - match with no mismatch, crossings, extracted
    * - Comparator offset, sigma of 30 fixed-seed samples
      - 3.70
      - 3.81
      - 3.88
      - mV
      - at most 4.7
-     - match, sign-off, extracted core
+     - match, sign-off, extracted
    * - Sampling pedestal, VIN from 0 to 0.8 V
-     - -0.574
-     - -0.426 to +0.164
-     - +0.435
+     - -0.539
+     - -0.401 to +0.188
+     - +0.465
      - mV
      -
-     - switch_leak, crossings, extracted core as load
+     - switch_leak, crossings, extracted
    * - Tracking error after 1 us, 1 kOhm source
      -
      -
-     - 0.019
+     - 0.033
      - LSB
      - at most 0.1
-     - switch_ron at slow_cold, sign-off, extracted core as load
+     - switch_ron at slow_cold, sign-off, extracted
    * - Sampling capacitance on VIN
      - 20.1
-     - 23.3
-     - 26.7
+     - 23.2
+     - 26.6
      - pF
      -
-     - dac_weight (256 C_u / g - C_p), block, extracted core as load
+     - dac_weight (256 C_u / g - C_p), block, extracted
    * - Comparator decision delay at 1 mV overdrive
      - 1.58
-     - 2.47
+     - 2.48
      - 7.40
      - ns
      -
-     - decision, analysis, extracted core
+     - decision, analysis, extracted
    * - Power from VDD and VREF while converting
      -
-     - 28.5
+     - 31.1
      -
      - uW
      - at most 120
-     - run, sign-off, extracted core, logic as kit cells
+     - run, sign-off, extracted, logic as kit cells
    * - Power from VREF while converting
      -
-     - 3.56
+     - 3.99
      -
      - uW
      -
-     - run, block, extracted core, logic as kit cells
+     - run, block, extracted, logic as kit cells
    * - VREF current after the plates settle
      -
-     - 0.018
+     - 0.055
      -
      - nA
      - at most 10
-     - dac_levels, sign-off, extracted core as load
+     - dac_levels, sign-off, extracted
    * - Current from VDD and VREF in power-down, CLK running
      -
      -
-     - 1.49
+     - 2.63
      - uA
      - at most 25
-     - sleep at fast_hot, sign-off, extracted core, logic as kit cells
+     - sleep at fast_hot, sign-off, extracted, logic as kit cells
    * - IBIAS pin voltage at 4 uA
      - 0.496
      - 0.813
      - 1.167
      - V
      -
-     - core_headroom, block, extracted core
+     - core_headroom, block, extracted
 
 The slow_cold figure of the IBIAS pin is the one that sets your sink's compliance: it must keep
 sinking 4 uA with 0.5 V across it.
 
+The array's termination is trimmed from the drawn array's own top-plate parasitic, 14.3 fF below
+C_u - C_p, so that the gain error of array and pedestal is centred over the corners. At the four
+crossings of the supply and temperature range the gain error lies between -0.040 and +0.093 % and
+the systematic offset between +0.108 and +0.489 mV (``doc/crossings.rst``).
+
 The dynamic and linearity figures come from the real-number model (``doc/model.rst``), which converts
-records too long for a transistor run. Its parameters come from block runs of the same corner and
-mismatch sample, with the core extracted, and each mismatch row takes 8 fixed-seed samples. The
-logic's figures come from the kit's OpenROAD flow and OpenSTA on the routed netlist with its
+records too long for a transistor run. Its parameters come from block runs at the same corner, in
+the extracted view, and each mismatch row takes 8 fixed-seed samples. A model sample draws each
+block anew. ngspice draws each device's mismatch in the order of its own deck, so the same seed
+gives the block decks and the converter's decks different draws. The model's samples share the
+kit's statistics but are not copies of the transistor converter's sample of the same number. At tt
+and seed 1 the comparator block run gives an offset of -1.48 mV, where match gives -0.88 mV
+(``signoff sim signoff/asar8.toml digitize --corner tt --samples 2 -j 1`` and the same for match,
+first sample of each, run for this datasheet). The agree row therefore stays a nominal row, with no
+mismatch at any corner.
+
+The logic's figures come from the kit's OpenROAD flow and OpenSTA on the routed netlist with its
 parasitics, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners with a
 5 % derate (``doc/logic.rst``).
 
@@ -331,18 +355,18 @@ parasitics, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty
    * - SNDR of a tone near fs/20 (10.0 kHz, -0.5 dBFS), slow_cold at -40 C and at 125 C
      - at least 44 dB
      - model, digitize
-     - 49.22 dB worst of 16 runs
+     - 49.13 dB worst of 16 runs
    * - SNDR of the same tone, tt
      - 47 dB (stretch)
      - model, digitize
-     - 49.28 dB worst of 8 runs
+     - 49.23 dB worst of 8 runs
    * - Largest DNL magnitude from a ramp, tt, slow_cold and fast_hot
      - at most 0.5 LSB
      - model, ramp
-     - 0.114, 0.114, 0.118 LSB
+     - 0.164, 0.148, 0.147 LSB
    * - Largest code difference between the model and the transistors, six held inputs, every corner
      - at most 1 code
-     - model and extracted core, agree
+     - model and extracted, agree
      - 0 codes
    * - Flip-flops in the hardened netlist
      - at most 20
@@ -392,18 +416,20 @@ safely as long as its clock arrives no more than 0.57 ns, less its own hold time
 macro's pin.
 
 The transfer and its DNL below are from one nominal ramp at tt, and the spectrum from one nominal
-tone at tt (``make datasheet-plots``). The DNL stays within 0.12 LSB in every ramp run, and no code
-shows the mid-scale step that the MSB weight measured alone would suggest (``doc/model.rst``).
+tone at tt (``make datasheet-plots``). The largest DNL of any ramp run is 0.164 LSB (tt, sample 2).
+In 15 of the 25 ramp runs it falls on code 128, whose width is the MSB's carry step. In the nominal
+ramp that code is 0.098 LSB narrow, close to what the block runs' weights give: 127.96 LSB for the
+MSB against 127.07 LSB for the lower bits together.
 
 .. figure:: ramp.png
 
    Transfer, DNL and INL of a ramp of 16,384 samples from -20 mV to 820 mV, model at tt with no
-   mismatch.
+   mismatch, parameters from extracted block runs.
 
 .. figure:: spectrum.png
 
-   Spectrum of a 10.0 kHz tone at -0.5 dBFS, 4,096 samples, model at tt with no mismatch. An ideal
-   8-bit quantiser gives 49.5 dB on this tone.
+   Spectrum of a 10.0 kHz tone at -0.5 dBFS, 4,096 samples, model at tt with no mismatch,
+   parameters from extracted block runs. An ideal 8-bit quantiser gives 49.5 dB on this tone.
 
 The mismatch samples draw each cap_mim_m3_1 unit of both arrays from the kit's model in
 ``libs.tech/combined``, whose mismatch coefficient ``sw_mm_cmim`` is 0.47 %·um, so sigma(C)/C is
@@ -416,9 +442,9 @@ keeps the DNL well inside 0.5 LSB. That figure is computed and was not simulated
 Power
 -----
 
-At tt the run bench gives 28.51 uW, 24.96 uW from VDD and 3.56 uW from VREF, averaged over two whole
-conversions of 537.790 mV after the first code (block run, extracted core, logic as kit cells). Most
-of it is the static bias, which flows whether or not the converter switches.
+At tt the run bench gives 31.09 uW, 27.11 uW from VDD and 3.99 uW from VREF, averaged over two whole
+conversions of 537.790 mV after the first code (sign-off, extracted, logic as kit cells). Most of it
+is the static bias, which flows whether or not the converter switches.
 
 .. list-table::
    :header-rows: 1
@@ -430,34 +456,33 @@ of it is the static bias, which flows whether or not the converter switches.
      - How the share was found
    * - Preamp tail
      - 13.75 uW
-     - 48 %
+     - 44 %
      - Tail current of 7.64 uA at the operating point with both inputs at VREF/2 (core_headroom at
        tt, block run), times VDD.
    * - Bias diode
      - 7.20 uW
-     - 25 %
+     - 23 %
      - The 4 uA sunk from IBIAS flows from VDD through the diode, times VDD. About 3.3 uW of it is
        spent in your sink, since the pin sits at 0.81 V.
-   * - Array plates, from VREF
-     - 3.56 uW
-     - 12 %
-     - The run bench's VREF power, which the plate drivers draw.
    * - Logic
-     - 2.46 uW
-     - 9 %
+     - 4.41 uW
+     - 14 %
      - A copy of the run bench at tt with a meter in the logic's supply, routed netlist as kit
-       cells, extracted core, run for this datasheet.
+       cells, extracted, run once for this datasheet.
+   * - Array plates, from VREF
+     - 3.99 uW
+     - 13 %
+     - The run bench's VREF power, which the plate drivers draw.
    * - Latch, latch clock delay cells, array and switch gate drivers
-     - 1.55 uW
-     - 5 %
+     - 1.74 uW
+     - 6 %
      - The rest of the VDD power, not measured alone.
 
-In power-down at fast_hot the sleep bench gives 1.49 uA from VDD and VREF with CLK running, of which the
-logic draws 1.11 uA (a copy of the sleep bench with the same meter). The rest is leakage of the other
-blocks, which were not metered one by one. The logic's share grew from 1.7 uW and 0.69 uA with its
-netlist from Yosys alone to 2.46 uW and 1.11 uA once placed and routed. The routed netlist has ten
-more cells, among them the clock tree's six clkbuf_4 and three buffers from timing repair; what each
-draws was not metered.
+In power-down at fast_hot the sleep bench gives 2.63 uA from VDD and VREF with CLK running
+(sign-off), of which the logic draws 2.25 uA (a copy of the sleep bench with the same meter, run once for
+this datasheet). The other 0.38 uA is leakage of the other blocks, which were not metered one by
+one. With only the core extracted, the logic drew 2.46 uW and 1.11 uA. The rise was not broken down
+further.
 
 Stability and start-up
 ----------------------
@@ -466,39 +491,116 @@ The macro contains no feedback amplifier and no self-biased block, so no stabili
 analysis applies. The bias is a plain mirror of the current that your sink draws from the IBIAS pin:
 a PMOS diode whose gate sets the preamp tail, with no loop and a single operating point. The preamp's
 cross-coupled load is 5/6 the width of its diode load, so it adds gain (11.4 to 13.5 over the corners
-in core_headroom) without a second stable state. The latch regenerates by design and is reset every
-cycle.
+in core_headroom, block runs) without a second stable state. The latch regenerates by design and is
+reset every cycle.
 
 Layout
 ------
 
+Each analog leaf is drawn by a short gdstk script in ``layout/`` (``make layout`` writes
+``build/gds/``) and signed off alone by its own configuration in ``signoff/``: Magic and KLayout
+DRC, netgen LVS, extraction, and one row on the extracted leaf with its loads also extracted. The
+converter's benches place the same extracted leaves. The macro itself is not assembled yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 14 10 14 17 32
+
+   * - Leaf
+     - Size
+     - Area
+     - Placed
+     - Configuration
+     - Row and figure
+   * - core
+     - 25.6 x 62.5 um
+     - 1,599.6 um2
+     - once
+     - ``signoff/core.toml``
+     - match, offset sigma of 30 fixed-seed samples: 3.70, 3.81, 3.88 mV at slow_cold, tt,
+       fast_hot (at most 4.7 mV)
+   * - dac_array
+     - 146.6 x 165.6 um
+     - 24,277 um2
+     - twice, DAC2 and DAC1
+     - ``signoff/dac_array.toml``
+     - array_gain, the array's gain error at fast_hot with the core and switch as load:
+       -0.024 % (within +-0.2 %)
+   * - sample_switch
+     - 8.71 x 13.11 um
+     - 114.1 um2
+     - twice, on Z and as the dummy on Y
+     - ``signoff/sample_switch.toml``
+     - track, tracking error after 1 us from 1 kOhm at slow_cold: 0.033 LSB (at most 0.1 LSB)
+   * - bias
+     - 11.70 x 20.68 um
+     - 241.8 um2
+     - once
+     - ``signoff/bias.toml``
+     - tail_current, preamp tail from 4 uA at IBIAS: 7.64, 6.71, 8.43 uA at tt, slow_cold,
+       fast_hot (6.4 to 9.6 uA)
+
+Placed as in the converter, the leaves cover about 50,600 um2, before the logic and the wiring
+between them. The plots below come from ``make plot`` (``scripts/plot_layout.py``).
+
 .. figure:: core_layout.png
 
-   The comparator core, 25.6 x 62.5 um (``make plot``): loads and cross pair at the bottom, the
-   common-centroid input pair with its dummies, the tail, then the latch, inside a guard ring.
-   ``signoff run signoff/core.toml`` runs Magic and KLayout DRC, netgen LVS and extraction on it.
+   The comparator core, 25.6 x 62.5 um: loads and cross pair at the bottom, the common-centroid
+   input pair with its dummies, the tail, then the latch, inside a guard ring.
+   ``signoff run signoff/core.toml`` signs it off.
+
+.. figure:: dac_array_layout.png
+
+   The capacitor array, 146.6 x 165.6 um: 16 x 16 units of cap_mim_m3_1 inside a ring of 68 dummies
+   with both plates on vss. The full rows share their bottom plate by bit (7, 6, 7, 5, 7, 6, 7 from
+   the bottom, mirrored above the middle), and the two middle rows split bits 4 to 0
+   point-symmetrically with bit 0 and the termination at the centre. The top plate is a met4 mesh
+   over the unit centres inside a fence on the bit 7 plate, and leaves at the right edge near its
+   middle. The bit drivers, MSB on the left, and the reset switch sit along the bottom edge with the
+   other ports. ``signoff run signoff/dac_array.toml`` signs it off.
+
+.. figure:: sample_switch_layout.png
+
+   The sampling switch, 8.71 x 13.11 um: the lvt PMOS (two fingers of 6/0.35) in its own n-well on
+   VREF with its tap on the left, the NMOS (two fingers of 1.5/0.5) beside it, inside a substrate
+   ring. Below the ring, a tap cell and the two kit inverters that drive the gates. VIN leaves at
+   the left edge, the top plate at the right and the other ports at the bottom.
+   ``signoff run signoff/sample_switch.toml`` signs it off.
+
+.. figure:: bias_layout.png
+
+   The bias mirror, 11.70 x 20.68 um: from the bottom, the NMOS row with the pin switch and the
+   power-down inverter's NMOS, the PMOS row with the mirror gate's pull-up and the inverter's PMOS,
+   and the diode of two 8/0.5 units between shorted dummies, each the size of a preamp tail unit.
+   Every net joins a lane on the right, and a substrate ring surrounds the cell. The bias line leaves
+   at the right edge, IBIAS, PD, VDD and VSS at the bottom. ``signoff run signoff/bias.toml`` signs
+   it off.
 
 .. figure:: logic_layout.png
 
-   The control logic as routed by the kit's OpenROAD flow, 48 x 48 um (``make plot``, from
-   ``make flow``'s 6_final.gds).
+   The control logic as routed by the kit's OpenROAD flow, 48 x 48 um (from ``make flow``'s
+   6_final.gds).
 
 What is not verified
 --------------------
 
-- Only the comparator core and the control logic are laid out, each alone. The sampling switch, both
-  arrays, the bias and the delay cells are simulated from their schematics, and the wiring between
-  blocks is estimated as fixed loads (4 fF on Z and Y, 3 fF on ``comp`` and the latch clock, 5 fF on
-  the sample, reset and bias lines). The macro's outline and pin placement are not fixed yet.
+- The leaves are drawn and extracted, but the macro is not assembled. There is no top-level layout,
+  so the wiring between blocks is estimated as fixed loads (4 fF on Z and Y, 3 fF on ``comp`` and
+  the latch clock, 5 fF on the sample, reset and bias lines), and there is no LEF, outline or pin
+  placement.
+- Extraction gives capacitance only. No wire resistance is extracted anywhere, so the resistance of
+  the VREF path to the plate drivers is in no figure.
+- Antenna rules are not run, and no leaf is checked against the density rules.
 - The logic runs as RTL in d_cosim in the convert and wake benches and as its routed netlist of kit
   cells, without its wire parasitics, in the run, hold and sleep benches. Its routed parasitics enter
-  only OpenSTA's figures. The kit's own DRC and LVS were not run on the routed logic; detailed
+  only OpenSTA's figures. The kit's own DRC and LVS were not run on the routed logic. Detailed
   routing reports no violation.
 - ngspice has no periodic noise analysis and its devices are silent in a transient, so every
   transistor figure above is noiseless, and the comparator's noise in the model is an estimate from
   ``.noise``.
-- The extracted core carries capacitance only, with no wire resistance.
 - The comparator offset sigma rests on 30 fixed-seed samples at each corner.
 - The figures at the crossings of the supply and temperature range (fast and hot at 1.62 V, slow
   and hot, passives against transistors) are block benches and convert alone, in
   ``doc/crossings.rst``.
+- Systematic gradients across the array are not simulated, since the kit's models carry none. This
+  is why the bit groups are laid out as rows symmetric about the array's centre.

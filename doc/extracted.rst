@@ -1,13 +1,15 @@
-Schematic against extracted core
-================================
+Schematic against extracted layout
+==================================
 
-Once the core was drawn (``scripts/draw_core.py``), ``signoff/asar8.toml`` gave it its layout key, so
-every converter bench simulates the core as Magic extracts it from ``build/gds/core.gds``: the drawn
-devices with their junctions, and 225 fF of wiring capacitance (no wire resistance). The other blocks
-are still simulated from their schematics with estimated wire loads. The schematic figures below come
-from the same decks run with ``--schematic``, which simulates ``spice/core.spice``, whose fingers and
-junctions follow the drawing. Every run is ``signoff sim CONFIG BENCH --corner NAME -j 1`` of this
-revision.
+Every analog leaf is drawn, and ``signoff/asar8.toml`` gives each its layout key, so every converter
+bench simulates the core, both arrays, the switch and its dummy and the bias as Magic extracts them
+from ``build/gds/``: the drawn devices with their junctions and the wiring capacitance, with no wire
+resistance. Every kit cell is extracted the same way from the kit's layout (``parasitics = "c"``).
+The wiring between the blocks is the converter top's estimated loads. The schematic figures below
+come from the same decks run with ``--schematic``, which simulates each leaf's hand-written netlist
+in ``spice/`` (whose fingers and junctions follow the drawing) and the kit cells' own netlists. Every
+run is ``signoff sim CONFIG BENCH --corner NAME -j 1`` of this revision unless it names
+``signoff run`` or ``make crossings``.
 
 Offset
 ------
@@ -66,19 +68,149 @@ in its own order and the fixed seeds then draw each device a different threshold
 tt, where one sigma estimate spreads by about 4 %, the two views lie 5 % apart, and both agree with the
 3.05 mV sum of the offset sources (``doc/mismatch.rst``).
 
+Drawn leaves
+------------
+
+Each leaf's own figures, from its short benches with the leaves that load it, in the converter's
+configuration. The extracted figures at tt, slow_cold and fast_hot are those of ``make crossings``
+(``doc/crossings.rst``), where the same benches also run at the four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - View
+     - tt
+     - slow_cold
+     - fast_hot
+   * - unit capacitor C_u (fF)
+     - dac_weight
+     - both
+     - 91.1
+     - 104.5
+     - 78.8
+   * - top-plate parasitic C_p (fF)
+     - dac_weight
+     - schematic
+     - 63.1
+     - 52.0
+     - 61.5
+   * - top-plate parasitic C_p (fF)
+     - dac_weight
+     - extracted
+     - 75.0
+     - 65.1
+     - 72.0
+   * - gain error of the array (%)
+     - dac_weight
+     - schematic
+     - -0.109
+     - -0.183
+     - -0.076
+   * - gain error of the array (%)
+     - dac_weight
+     - extracted
+     - -0.057
+     - -0.134
+     - -0.024
+   * - gain error from the pedestal (%)
+     - switch_leak
+     - schematic
+     - +0.074
+     - +0.034
+     - +0.126
+   * - gain error from the pedestal (%)
+     - switch_leak
+     - extracted
+     - +0.074
+     - +0.039
+     - +0.126
+   * - gain error, both terms (%)
+     - both
+     - extracted
+     - +0.016
+     - -0.095
+     - +0.102
+   * - group weights w7 to w0 (LSB)
+     - dac_weight
+     - extracted
+     - 128.01, 64.080, 32.031, 16.008, 8.010, 4.006, 2.002, 1.000
+     - 128.20, 64.089, 32.033, 16.008, 8.004, 4.006, 2.002, 1.001
+     - 127.84, 64.117, 32.050, 16.023, 8.018, 4.006, 2.002, 1.000
+   * - top plate to 0.1 LSB after the MSB step (ns)
+     - dac_settle
+     - schematic
+     - 57.5
+     - 73
+     - 50.5
+   * - top plate to 0.1 LSB after the MSB step (ns)
+     - dac_settle
+     - extracted
+     - 63
+     - 86
+     - 57
+   * - tracking error after 1 us (LSB)
+     - switch_ron
+     - schematic
+     - 0.00006
+     - 0.026
+     - 0.00008
+   * - tracking error after 1 us (LSB)
+     - switch_ron
+     - extracted
+     - 0.00002
+     - 0.033
+     - 0.00005
+   * - worst switch on-resistance (kOhm)
+     - switch_ron
+     - both
+     - 1.10 at 0.50 V
+     - 3.02 at 0.68 V
+     - 0.95 at 0.21 V
+   * - sampling pedestal, VIN 0 to 0.8 V (mV)
+     - switch_leak
+     - schematic
+     - -0.42 to +0.17
+     - -0.30 to -0.02
+     - -0.57 to +0.44
+   * - sampling pedestal, VIN 0 to 0.8 V (mV)
+     - switch_leak
+     - extracted
+     - -0.40 to +0.19
+     - -0.29 to +0.03
+     - -0.54 to +0.47
+   * - preamp tail current (uA)
+     - core_headroom
+     - both
+     - 7.64
+     - 6.71
+     - 8.43
+   * - area (um2)
+     - ``signoff run`` of each leaf's configuration
+     - layout
+     - core 1,600, dac_array 24,277, sample_switch 114, bias 242
+     -
+     -
+
+The drawn array adds 10 to 13 fF to C_p: 4.0 fF from its top plate to vss, the rest from the wiring
+that each unit's top plate couples to its own bottom plate, which is about 1.4 fF a unit and scales
+with each group. The termination was trimmed for the drawn array (``scripts/gen_dac_array.py``), so
+the schematic arrays now read about 0.05 % low in gain. The drawn switch and bias change little: the
+switch's mesh of fingers adds 3.0 fF of wiring to top, and the tail current is a DC figure that agrees
+to nine digits. dac_settle is 13 ns slower at slow_cold on the drawn array, from the resistance-free
+but larger capacitance of the bottom-plate lines.
+
 comp hold
 ---------
 
-The hold bench (logic as kit cells, no d_cosim bridges) at fast_hot, ``signoff sim signoff/asar8.toml
-hold --corner fast_hot``: ``comp`` changes 1.31 ns after the rising CLK edge at the pin with the
-schematic core and 1.74 ns with the extracted core (row ``comp_hold``, at least 1 ns). At tt the
-extracted core gives 2.36 ns. The extracted core's wiring slows the latch's reset, which lengthens the
-hold, so the schematic figure is the smaller one. These figures were taken with the logic as its
-Yosys netlist. With the routed netlist from the kit's OpenROAD flow (``doc/logic.rst``) the same bench
-gives 1.95 ns with the extracted core and 1.51 ns with the schematic core at fast_hot, and 2.60 ns
-extracted at tt. The flow takes the extracted figure at fast_hot, 1.95 ns, as its minimum input
-delay on ``comp``; its hold check from ``comp`` then has 1.712 ns of slack, so the schematic's
-1.51 ns would leave about 1.27 ns.
+The hold bench (logic as kit cells, no d_cosim bridges) at fast_hot: ``comp`` changes 2.59 ns after
+the rising CLK edge at the pin on the extracted converter (``signoff run``, row ``comp_hold``, at
+least 1 ns) and 1.51 ns on the schematic. The extracted latch's wiring slows its reset, and the
+extracted kit cells slow the delay line, which both lengthen the hold, so the schematic figure is the
+smaller one. With only the core extracted it was 1.95 ns, and the flow keeps that figure as its minimum
+input delay on ``comp`` (``flow/constraint.sdc``), the harder case for hold; its hold check from
+``comp`` then has 1.712 ns of slack, so the schematic's 1.51 ns would leave about 1.27 ns.
 
 Convert residuals
 -----------------
@@ -86,7 +218,8 @@ Convert residuals
 The convert bench reads Z - Y 1 ns before the clock edge that fires each decision. For each held input
 it prints that difference at the decision whose ideal threshold lies nearest the input
 (``residual_N_mv``), beside the ideal VIN minus threshold (``ideal_N_mv``). The comparator decides 1
-where Z - Y exceeds its offset, so the residual less the systematic offset above tells each code.
+where Z - Y exceeds its offset, so the residual less the systematic offset tells each code. The
+extracted figures are those of ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -103,79 +236,77 @@ where Z - Y exceeds its offset, so the residual less the systematic offset above
    * - 537.790 mV
      - bit 2, threshold 172
      - +0.290 mV
-     - +0.071 (172)
-     - +0.239 (171)
-     - -0.099 (171)
-     - +0.049 (171)
-     - +0.687 (172)
-     - +0.879 (172)
+     - -0.511 (171)
+     - +0.253 (171)
+     - -0.688 (171)
+     - -0.015 (171)
+     - +0.114 (172)
+     - +0.972 (172)
    * - 799.560 mV
      - bit 0, threshold 255
      - +2.685 mV
-     - +2.527 (255)
-     - +2.766 (255)
-     - +2.109 (255)
-     - +2.317 (255)
-     - +3.337 (255)
-     - +3.609 (255)
+     - +1.649 (255)
+     - +2.402 (255)
+     - +1.223 (255)
+     - +1.887 (255)
+     - +2.469 (255)
+     - +3.316 (255)
    * - 617.310 mV
      - bit 1, threshold 198
      - -1.440 mV
-     - -1.654 (197)
-     - -1.463 (197)
-     - -1.876 (197)
-     - -1.708 (197)
-     - -0.963 (197)
-     - -0.744 (197)
+     - -2.328 (197)
+     - -1.575 (197)
+     - -2.550 (197)
+     - -1.874 (197)
+     - -1.627 (197)
+     - -0.781 (197)
    * - 374.780 mV
      - bit 3, threshold 120
      - -0.220 mV
-     - -0.376 (119)
-     - -0.251 (119)
-     - -0.447 (119)
-     - -0.337 (119)
-     - +0.026 (120)
-     - +0.167 (119)
+     - -0.773 (119)
+     - -0.364 (119)
+     - -0.849 (119)
+     - -0.487 (119)
+     - -0.363 (119)
+     - +0.094 (119)
    * - 143.500 mV
      - bit 1, threshold 46
      - -0.250 mV
-     - -0.323 (45)
-     - -0.262 (45)
-     - -0.302 (45)
-     - -0.247 (45)
-     - -0.250 (45)
-     - -0.188 (45)
+     - -0.458 (45)
+     - -0.107 (45)
+     - -0.440 (45)
+     - -0.131 (45)
+     - -0.380 (45)
+     - +0.017 (45)
    * - 1.120 mV
      - bit 0, threshold 1
      - -2.005 mV
-     - -2.163 (0)
-     - -2.163 (0)
-     - -2.085 (0)
-     - -2.085 (0)
-     - -2.251 (0)
-     - -2.253 (0)
+     - -2.138 (0)
+     - -1.782 (0)
+     - -2.065 (0)
+     - -1.753 (0)
+     - -2.224 (0)
+     - -1.811 (0)
 
 Residuals in mV, with the code in brackets. Every one of the 36 codes follows from the residual and
-the systematic offset of the same view and corner: at tt, 537.790 mV leaves +0.239 mV on the
-extracted core, below its +0.276 mV offset, and gives 171, where the schematic's +0.071 mV lies above
-its -0.115 mV and gives 172. At fast_hot, 374.780 mV leaves +0.167 mV on the extracted core, below
-its +0.489 mV offset, and gives 119, where the schematic's +0.026 mV gives 120. Each such code is
-within the row's one code.
+the systematic offset of the same view and corner: at tt, 537.790 mV leaves +0.253 mV on the
+extracted converter, below the core's +0.276 mV offset, and gives 171. At fast_hot, 374.780 mV
+leaves +0.094 mV, below the +0.489 mV offset, and gives 119. Each such code is within the row's one
+code.
 
-The extracted core moves the residuals by 0 to +0.27 mV, about in proportion to the input (+0.24 mV
-at 799.560 mV, 0.00 mV at 1.120 mV), which is a change of gain: the drawn core's input capacitance and
-wiring raise the top-plate parasitic C_p from 63.9 to 72.3 fF at tt (``dac_weight``, unit 91.1 fF),
-and the array's gain error from 0.000 % to +0.036 %. At fast_hot C_p is 69.6 fF on a 78.8 fF unit,
-still below one unit. The residual's own departure from the ideal, up to 0.92 mV at fast_hot, is the
-front end's: the sampling pedestal and the array's gain (``doc/crossings.rst``). The real-number model
-is to take both from block runs.
+On the schematic the residuals sit 0.3 to 0.9 mV lower, most at the largest inputs, which is the
+gain of the schematic arrays with a termination trimmed for the drawn ones (about -0.05 % against the
+drawn array), with the schematic core's own offset beside it. The extracted residuals depart from the
+ideal by up to 0.68 mV at fast_hot, which is the sampling pedestal and the array's gain together
+(``doc/crossings.rst``), both of which the real-number model takes from its block runs.
 
 Decision delay
 --------------
 
 The decision bench of ``analysis/asar8.toml`` (``signoff sim analysis/asar8.toml decision --corner
-NAME``) fires the latch with both inputs on array-sized capacitors, at the trip point plus an
-overdrive, and takes the delay from the latch clock to ``comp``. The time constant comes from the decade
+NAME``, run at this revision in both views) fires the latch with both inputs on array-sized
+capacitors, at the trip point plus an overdrive, and takes the delay from the latch clock to
+``comp``. The time constant comes from the decade
 between 100 and 10 uV of overdrive.
 
 .. list-table::
@@ -193,27 +324,27 @@ between 100 and 10 uV of overdrive.
      - 0.50 ns
    * - delay at 1 mV
      - extracted
-     - 2.47 ns
+     - 2.48 ns
      - 7.40 ns
      - 1.58 ns
    * - delay at 1 uV
      - schematic
      - 0.92 ns
      - 2.55 ns
-     - 0.59 ns
+     - 0.56 ns
    * - delay at 1 uV
      - extracted
-     - 3.64 ns
-     - 16.39 ns
+     - 3.65 ns
+     - 16.40 ns
      - 2.31 ns
    * - time constant
      - schematic
-     - 0.021 ns
-     - 0.20 ns
-     - 0.003 ns
+     - 0.018 ns
+     - 0.21 ns
+     - below 0.001 ns
    * - time constant
      - extracted
-     - 0.17 ns
+     - 0.16 ns
      - 1.52 ns
      - 0.11 ns
 
@@ -222,11 +353,11 @@ The extracted latch is three to four times slower. Its devices are near minimum 
 them) and on mid1 and mid2 (about 14 fF each) is several times the devices' own capacitance. The
 decision still comes 230 ns before the capturing edge at slow_cold, and the time constant puts the
 overdrive that would not resolve in time near 1e-72 V, so the layout was not changed for speed. On the
-schematic, the delay at slow_cold does not rise monotonically between 10 and 1 uV (2.63 and 2.55 ns),
-which is the bisection's resolution, and its time constant is only a rough figure.
+schematic, the delay at slow_cold does not rise monotonically between 10 and 1 uV (2.65 and 2.55 ns),
+nor at fast_hot, which is the bisection's resolution, and its time constants are only rough figures.
 
 Other rows
 ----------
 
-The converter rows of ``signoff run signoff/asar8.toml`` with the extracted core are in the README's
-results table. The tail headroom is a DC figure and gives 107.6 mV at slow_cold in both views.
+The converter rows of ``signoff run signoff/asar8.toml`` on the extracted leaves are in the README's
+results table, and the tail headroom, a DC figure, gives 107.6 mV at slow_cold in both views.

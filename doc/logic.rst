@@ -63,7 +63,9 @@ from synthesis to the routed design in ``build/flow`` (``make flow``, 82 s of wa
 
 The SDC constrains a 2 MHz clock with a 5 % derate, early and late. ``comp`` has a minimum input
 delay of 1.95 ns, the comp_hold figure of the hold bench at fast_hot with this routed netlist and
-the extracted core, and a maximum of 450 ns, since the latch fires at the falling edge and decides
+the extracted core while the other leaves and the kit cells came from their schematics. With every
+leaf and kit cell extracted the bench gives 2.59 ns, so 1.95 ns is kept as the harder case for hold.
+The maximum is 450 ns, since the latch fires at the falling edge and decides
 within 200 ns. PD's release settles within 125 ns of the falling edge. The plate drives, sample and
 reset_ref must settle within 50 ns of the rising edge, latch within 50 ns of either edge, and DATA and
 EOC 20 ns ahead of the next rising edge, where the microcontroller captures them.
@@ -129,13 +131,15 @@ Netlist for the transistor benches
 
 ``scripts/netlist_to_spice.py`` types the routed netlist out as kit-cell subcircuits, leaving out
 tap and fill cells, which hold no devices (100 cells, 19 flip-flops). With it, at the corners
-where each row is judged (``signoff sim``, extracted core):
+where each row is judged (``signoff run``, every leaf and kit cell extracted):
 
-- hold: comp held 1.950 ns after the CLK edge at fast_hot and 2.598 ns at tt (row comp_hold, at
+- hold: comp held 2.590 ns after the CLK edge at fast_hot and 3.577 ns at tt (row comp_hold, at
   least 1 ns); both conversions give 172 at fast_hot and 171 at tt for 537.79 mV (row run_codes).
-- run: 28.51 uW at tt, of which the logic draws 2.46 uW (a copy of the run bench with a meter in the
-  logic's supply). The Yosys netlist before the flow drew 1.7 uW. The routed netlist has ten more
+- run: 31.09 uW at tt, of which the logic draws 4.41 uW (a copy of the run bench with a meter in the
+  logic's supply, run once for the datasheet). With the kit cells from their own netlists the logic
+  drew 2.46 uW, and the Yosys netlist before the flow 1.7 uW. The routed netlist has ten more
   cells, among them the clock tree's six clkbuf_4 and three buffers from timing repair; what each
   draws was not metered.
-- sleep: 1.49 uA at fast_hot, of which the logic draws 1.11 uA (a copy of the sleep bench with the
-  same meter), 0.69 uA with the Yosys netlist.
+- sleep: 2.63 uA at fast_hot, of which the logic draws 2.25 uA (a copy of the sleep bench with the
+  same meter), 1.11 uA with the kit cells from their own netlists and 0.69 uA with the Yosys
+  netlist.

@@ -37,8 +37,8 @@ Parameters
 ----------
 
 ``meas/blocks.py`` runs three ngspice decks in ``benches/blocks/`` on the cells that sign-off gives the
-bench (the comparator core extracted from its layout, the other blocks from their schematics) and
-writes ``model_parameters.txt`` in the run folder.
+bench (every leaf and kit cell as Magic extracts it from its layout) and writes
+``model_parameters.txt`` in the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -85,62 +85,76 @@ The parameters of the nominal runs (``agree`` bench, no mismatch) are:
      - slow_cold
      - fast_hot
    * - w_7, w_6, w_5 (LSB)
-     - 127.888, 63.944, 31.972
-     - 127.926, 63.963, 31.982
-     - 127.853, 63.926, 31.962
+     - 127.962, 64.029, 32.014
+     - 128.010, 64.046, 32.023
+     - 127.907, 64.008, 32.004
    * - w_4 to w_0 (LSB)
-     - 15.975, 7.999, 4.000, 2.000, 0.999
-     - 15.981, 8.002, 4.001, 1.999, 1.000
-     - 15.974, 7.996, 3.999, 2.000, 0.999
+     - 15.998, 8.018, 4.008, 2.003, 1.000
+     - 16.002, 8.019, 4.009, 2.003, 1.001
+     - 15.993, 8.016, 4.007, 2.002, 1.000
    * - y (LSB)
-     - 128.124
-     - 128.163
-     - 127.964
+     - 128.174
+     - 128.224
+     - 128.005
    * - pedestal, 0 to 0.8 V (mV)
-     - +0.12 to +0.62
-     - -0.08 to +0.69
-     - +0.09 to +0.36
+     - +0.17 to +0.60
+     - -0.05 to +0.66
+     - +0.11 to +0.38
    * - offset (mV)
-     - +0.275
+     - +0.273
      - +0.108
-     - +0.482
+     - +0.480
    * - t_1mV, tau (ns)
-     - 2.47, 0.17
-     - 7.40, 1.52
+     - 2.48, 0.16
+     - 7.40, 1.53
      - 1.58, 0.11
    * - noise (mV rms)
      - 0.145
      - 0.119
-     - 0.174
+     - 0.172
 
 The weights are taken where the decisions are taken. The width of code 128 is the carry step from
 8'h80 to 8'h7F, which the ``arrays`` deck measures with Z within 1 LSB of Y. The ``dac_weight`` bench
 measures the MSB alone by swinging Z from VREF/2 to ground, where the top plate's junction
-capacitance is larger. Its MSB figure (127.94 LSB at tt, 128.13 at slow_cold, 127.78 at fast_hot)
-is therefore not the mid-scale step of the converter, which lies within 0.01 LSB of the lower bits'
-sum at every corner. A check of the model's Z - Y against the transistor arrays at 30 input and code
-points that the parameters were not taken from agreed within 0.023 LSB at tt, 0.022 LSB at slow_cold
-and 0.013 LSB at fast_hot. That check was run once outside CI with a copy of the ``arrays`` deck,
-which is not kept.
+capacitance is larger. Its MSB figure (128.01 LSB at tt, 128.20 at slow_cold, 127.84 at fast_hot)
+is therefore not the mid-scale step of the converter. That step lies 0.11, 0.09 and 0.12 LSB below
+the lower bits' sum plus one at tt, slow_cold and fast_hot on the drawn arrays, so code 127 is about
+0.1 LSB narrow. With the schematic arrays it lay within 0.01 LSB. A check of the model's Z - Y against
+the transistor arrays at 30 input and code points that the parameters were not taken from agreed
+within 0.023 LSB at tt, 0.022 LSB at slow_cold and 0.013 LSB at fast_hot. That check was run once
+outside CI with a copy of the ``arrays`` deck on the schematic arrays, which is not kept, and was not
+repeated on the drawn ones.
 
 Capacitor mismatch
 ------------------
 
 Under a mismatch sample, every cap_mim_m3_1 unit of both arrays gets its own draw from the kit's
 models (``libs.tech/combined``): sigma(C)/C = ``sw_mm_cmim`` / sqrt(W L), with ``sw_mm_cmim`` =
-0.47 %·um, which is 0.070 % for the 6.6 um unit. Over six samples at tt the carry step of the MSB
-scattered by 0.009 LSB. The kit's files also hold a spread of 2.7 % on the capacitance per area
+0.47 %·um, which is 0.070 % for the 6.6 um unit. Over six samples at tt, with the schematic arrays,
+the carry step of the MSB scattered by 0.009 LSB. The kit's files also hold a spread of 2.7 % on the capacitance per area
 (``sw_cap_mim_ca``), which moves every capacitor together, so it changes the sampling capacitance and
 not the linearity. Read as a mismatch of 2.8 %·um, as in the kit's older model files, it would give
 each unit 0.41 % and the MSB carry step a sigma of sqrt(255) x 0.41 % = 0.066 LSB, seven sigma inside
 the ramp row's 0.5 LSB. That figure is computed here and was not simulated.
 
+Mismatch samples
+----------------
+
+A mismatch sample of the model is not a copy of the transistor converter's sample of the same
+number. ngspice draws each device's mismatch in the order in which its own deck lists the devices, so
+one seed gives the block decks and the converter's decks different draws. At tt and seed 1, for
+example, the comparator block run gives an offset of -1.48 mV where the match bench gives
+-0.88 mV (the first sample of ``signoff sim signoff/asar8.toml digitize --corner tt --samples 2`` and of
+``signoff sim signoff/asar8.toml match --corner tt --samples 2``). Each model sample therefore draws every block
+anew. Its samples share the kit's statistics, which is what the ramp and digitize rows judge, but
+they say nothing of the transistor converter under the same seed. The agree row compares the model
+with the transistors at no mismatch for that reason.
+
 Results
 -------
 
-Each figure below is from ``signoff sim signoff/asar8.toml BENCH --corner CORNER -j 1`` of this
-revision, the model with parameters from the extracted core and the schematic arrays, switch and
-bias. Mismatch rows take 8 fixed-seed samples.
+Each figure below is from ``signoff run signoff/asar8.toml`` of this revision, the model with
+parameters from block runs of the extracted leaves. Mismatch rows take 8 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -155,24 +169,24 @@ bias. Mismatch rows take 8 fixed-seed samples.
      - SNDR, tone of 205 cycles in 4,096 samples (10.0 kHz), -0.5 dBFS
      - at least 44 dB
      -
-     - 49.22 dB (worst of -40 and 125 C)
+     - 49.13 dB (worst of -40 and 125 C)
      -
    * - digitize_stretch
      - the same
      - 47 dB (stretch)
-     - 49.28 dB
+     - 49.23 dB
      -
      -
    * - ramp
      - largest DNL magnitude, 16,384 samples from -20 mV to 820 mV
      - at most 0.5 LSB
-     - 0.114 LSB
-     - 0.114 LSB
-     - 0.118 LSB
+     - 0.164 LSB
+     - 0.148 LSB
+     - 0.147 LSB
    * - ramp_typical
      - the same, no mismatch
      - at most 0.5 LSB
-     - 0.100 LSB
+     - 0.098 LSB
      -
      -
    * - agree
@@ -182,10 +196,11 @@ bias. Mismatch rows take 8 fixed-seed samples.
      - 0
      - 0
 
-An ideal 8-bit quantiser gives 49.5 dB on the same -0.5 dBFS tone, so the model's SNDR of 49.2 to
-49.5 dB at slow_cold is set by quantisation, with the comparator noise and the pedestal's change
-over VIN taking less than 0.3 dB. The ramp's DNL resolution is 1/61 LSB (61 samples a code), and its
-worst DNL lies at no particular code from sample to sample.
+An ideal 8-bit quantiser gives 49.5 dB on the same -0.5 dBFS tone, so the model's SNDR of 49.1 to
+49.4 dB at slow_cold is set by quantisation, with the comparator noise and the pedestal's change
+over VIN taking less than 0.4 dB. The ramp's DNL resolution is 1/61 LSB (61 samples a code). The
+worst DNL lies at code 128 in 15 of the 25 ramp runs, where the drawn arrays leave the mid-scale
+step about 0.1 LSB short, and mismatch adds up to 0.07 LSB to it.
 
 The model and the transistors give the same six codes at every corner: 171, 255, 197, 119, 45 and 0
 at tt and slow_cold, and 172 at fast_hot for 537.790 mV. The input of 537.790 mV lies 0.29 mV above

@@ -14,13 +14,14 @@ MIM_GROWTH_UM = 0.15
 UNIT_SIDE_UM = 6.6
 
 # Top-plate parasitic at tt from dac_weight on signoff/dac_array.toml: extracted array and
-# core, schematic switch and the bench's wire estimate
+# core, schematic switch and the bench's wire estimate. The drawn switch and the extracted kit
+# cells later gave 75.0 fF, 0.004 % of gain, so the termination was kept.
 TOP_PARASITIC_FF = 74.1
 
 # The sampling pedestal adds 0.04 to 0.13 % of gain error from slow_cold to fast_hot
 # (switch_leak). Taking this much more off the termination lowers the array's gain error
-# by about 0.1 %, so the sum of both terms sits between -0.10 % at slow_cold and +0.10 %
-# at fast_hot instead of between 0 and +0.20 %.
+# by about 0.06 %, so the sum of both terms sits between -0.10 % at slow_cold and +0.10 %
+# at fast_hot instead of between -0.03 and +0.16 %.
 CENTRING_FF = 14.3
 
 # Bit drivers from tables/ron_slow_cold.csv, with a unit of 104.5 fF at slow_cold:
