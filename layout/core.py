@@ -220,21 +220,7 @@ def draw_ring(drawing, channel):
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     x0, y0, x1, y1 = x0 - RING_CLEAR, y0 - RING_CLEAR, x1 + RING_CLEAR, y1 + RING_CLEAR
     x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
-    w = TAP_WIDTH
-    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
-             (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
-    for a0, b0, a1, b1 in sides:
-        drawing.box("tap", a0, b0, a1, b1)
-        drawing.box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
-    left, right, low, high = x0 - w / 2, x1 + w / 2, y0 - w / 2, y1 + w / 2
-    for y in (low, high):
-        drawing.box("li", left - 0.085, y - 0.085, right + 0.085, y + 0.085)
-        for k in range(int((right - left - 0.4) / 0.5)):
-            drawing.square("licon", left + 0.45 + 0.5 * k, y, CONTACT)
-    for x in (left, right):
-        drawing.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
-        for k in range(int((high - low - 0.8) / 0.5)):
-            drawing.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
+    low = drawing.ring(x0, y0, x1, y1)
 
     # Tie the ring to both vss wires where they cross the bottom side
     lowest = min(y for net, y, _ in drawing.tracks if net == "vss")

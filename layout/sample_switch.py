@@ -99,26 +99,6 @@ def draw_well_tap(drawing, x, y0, y1, bottom):
     drawing.box("met1", x - 0.13, bottom, x + 0.13, mcons[-1] + 0.145)
 
 
-def draw_ring(drawing, x0, y0, x1, y1):
-    """Substrate ring on vss around the switch, contacted to li all round."""
-    w = TAP_WIDTH
-    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
-             (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
-    for a0, b0, a1, b1 in sides:
-        drawing.box("tap", a0, b0, a1, b1)
-        drawing.box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
-    left, right, low, high = x0 - w / 2, x1 + w / 2, y0 - w / 2, y1 + w / 2
-    for y in (low, high):
-        drawing.box("li", left - 0.085, y - 0.085, right + 0.085, y + 0.085)
-        for k in range(int((right - left - 0.4) / 0.5)):
-            drawing.square("licon", left + 0.45 + 0.5 * k, y, CONTACT)
-    for x in (left, right):
-        drawing.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
-        for k in range(int((high - low - 0.8) / 0.5)):
-            drawing.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
-    return low
-
-
 def main():
     parser = argparse.ArgumentParser(description="Draw the sampling switch")
     parser.add_argument("--output", default=str(ROOT / "build/gds/sample_switch.gds"))
@@ -145,7 +125,7 @@ def main():
     # Ring the pair with substrate taps
     inner = (well[0] - RING_CLEAR, RING_BOTTOM + TAP_WIDTH, n_right + 0.125 + RING_CLEAR,
              tracks["vin"] + 0.13 + RING_CLEAR)
-    ring_low = draw_ring(drawing, *inner)
+    ring_low = drawing.ring(*inner)
     left_edge, right_edge = inner[0] - TAP_WIDTH, inner[2] + TAP_WIDTH
 
     # Run vin to the left edge and top to the right edge, both above the devices

@@ -86,6 +86,26 @@ class Drawing:
     def via(self, x, y):
         self.square("via", x, y, 0.15)
 
+    def ring(self, x0, y0, x1, y1):
+        """Substrate tap ring outside the box, contacted to li all round; gives the centre line
+        of its bottom side."""
+        w = TAP_WIDTH
+        sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
+                 (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
+        for a0, b0, a1, b1 in sides:
+            self.box("tap", a0, b0, a1, b1)
+            self.box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+        left, right, low, high = x0 - w / 2, x1 + w / 2, y0 - w / 2, y1 + w / 2
+        for y in (low, high):
+            self.box("li", left - 0.085, y - 0.085, right + 0.085, y + 0.085)
+            for k in range(int((right - left - 0.4) / 0.5)):
+                self.square("licon", left + 0.45 + 0.5 * k, y, CONTACT)
+        for x in (left, right):
+            self.box("li", x - 0.085, low - 0.085, x + 0.085, high + 0.085)
+            for k in range(int((high - low - 0.8) / 0.5)):
+                self.square("licon", x, low + 0.65 + 0.5 * k, CONTACT)
+        return low
+
     def label(self, net, layer, x, y, half=0.1):
         """Port label with its pin shape, on metal that is already drawn there."""
         number, text, pin = LABELS[layer]
