@@ -26,9 +26,6 @@ layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/shapes.py
 	$(PYTHON) layout/$*.py --output $@
 
-# The array takes its unit and termination sides from its netlist
-build/gds/dac_array.gds: spice/dac_array.spice
-
 # Plot the drawn cells and the routed logic for the documents, with KLayout's Python
 plot: $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png) doc/logic_layout.png
 

@@ -3,16 +3,14 @@
 
 import argparse
 import pathlib
-import re
 
 from shapes import CONTACT, HEAD_DROP, SOURCE_DRAIN, TAP_WIDTH, Drawing, kit_cells, snap, write
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Unit and termination sides, read from the netlist so that the two never differ
-NETLIST = (ROOT / "spice/dac_array.spice").read_text()
-UNIT = float(re.search(r"^xunit7_0 .* w=(\S+)", NETLIST, re.M).group(1))
-TERM = float(re.search(r"^xtermination .* w=(\S+)", NETLIST, re.M).group(1))
+# Unit and termination sides, in um; lvs holds them to the netlist's
+UNIT = 6.6
+TERM = 1.02
 
 # Unit grid, from the MIM rules with some margin: met3 surrounds capm by 0.14 um, and
 # a bottom plate keeps 1.2 um from the next one (1.34 um from its capm)
