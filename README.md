@@ -163,7 +163,7 @@ Each bench was run once with `signoff sim ... -j 1`, five or six at a time on 8 
 | flow (figures from the routed design) | 1.6 s | |
 | `make flow` (the OpenROAD flow itself) | 96 s, 82 s of wall time | |
 
-With the arrays drawn the converter benches cost about what they did with only the core drawn (convert 53 s, wake 40 s, hold 189 s at tt), since the extracted capacitors are linear and add few nodes. The sleep bench took 70 s, over its minute, with its time step capped at 5 ns. The cap is now 20 ns in the sleep, run and hold benches: the clock edges set the step through the truncation error, and caps from 2.5 to 50 ns give the same sleep current within 0.5 %, the same run power to 0.001 %, the same codes and the same comp hold. run still misses the plan's 2 minutes: with the routed logic as kit cells the netlist carries 1,274 more transistors in 100 cells, about 28 s goes to expanding and parsing the kit's model cards before the transient starts (as measured in the sleep bench, which holds the same netlist), and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4 minutes. `signoff run signoff/asar8.toml` took 6.9 minutes of wall time (35 CPU-minutes, 57 s of wall time for the three planted faults), and each leaf's configuration 7 to 23 s of wall time run together, on 8 cores. The whole CI (`.ci/run` on a clean clone with an empty HOME, packages already installed) took 8.0 minutes of wall time on 8 cores, 482 s of it from `make all` to the end of `make test`, and 36 CPU-minutes.
+With the arrays drawn the converter benches cost about what they did with only the core drawn (convert 53 s, wake 40 s, hold 189 s at tt), since the extracted capacitors are linear and add few nodes. The sleep bench took 70 s, over its minute, with its time step capped at 5 ns. The cap is now 20 ns in the sleep, run and hold benches: the clock edges set the step through the truncation error, and caps from 2.5 to 50 ns give the same sleep current within 0.5 %, the same run power to 0.001 %, the same codes and the same comp hold. run still misses the plan's 2 minutes: with the routed logic as kit cells the netlist carries 1,274 more transistors in 100 cells, about 28 s goes to expanding and parsing the kit's model cards before the transient starts (as measured in the sleep bench, which holds the same netlist), and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). No single run takes over 4 minutes. `signoff run signoff/asar8.toml` took 6.9 minutes of wall time (35 CPU-minutes, 57 s of wall time for the three planted faults), and each leaf's configuration 7 to 23 s of wall time run together, on 8 cores. The whole CI (`.ci/run` on a clean clone with an empty HOME, packages already installed) took 8.5 minutes of wall time on 8 cores, 506 s of it from `make all` to the end of `make test`, and 37 CPU-minutes.
 
 ## Tools
 
