@@ -26,3 +26,10 @@ x1 data1 vss vss vdd vdd open1 sky130_fd_sc_hd__inv_1
 x0 data0 vss vss vdd vdd open0 sky130_fd_sc_hd__inv_1
 xeoc eoc vss vss vdd vdd openeoc sky130_fd_sc_hd__inv_1
 .ends output_load
+
+* Outputs of the 10-bit converter, loaded the same way
+.subckt output_load10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd vss
+x9 data9 vss vss vdd vdd open9 sky130_fd_sc_hd__inv_1
+x8 data8 vss vss vdd vdd open8 sky130_fd_sc_hd__inv_1
+xlow data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd vss output_load
+.ends output_load10

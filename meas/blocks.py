@@ -20,7 +20,22 @@ DECK_FIGURES = {
     "comparator": ("offset_mv", "delay_1mv_ns", "tau_ns"),
     "noise": ("noise_mv",),
 }
-PARAMETER_NAMES = ("vref_v",) + tuple(name for names in DECK_FIGURES.values() for name in names)
+
+# At 10 bits Y carries the lsb_array, so its rest level comes from the deck that holds it
+DECK_FIGURES_10 = {
+    "arrays": WEIGHT_NAMES + PEDESTAL_NAMES,
+    "lsb": ("y_lsb", "lsb1_weight_lsb", "lsb0_weight_lsb"),
+    "comparator": DECK_FIGURES["comparator"],
+    "noise": DECK_FIGURES["noise"],
+}
+
+
+def parameter_names(decks):
+    """Names of the parameter file, in its order."""
+    return ("vref_v",) + tuple(name for names in decks.values() for name in names)
+
+
+PARAMETER_NAMES = parameter_names(DECK_FIGURES)
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF",
                "SIGNOFF_FCLK", "SIGNOFF_CORNER")
@@ -137,27 +152,27 @@ def extracted_cells(netlist):
     return cells
 
 
-def format_parameters(parameters, conditions):
-    """Text of the parameter file, one 'name = value' a line in the order of PARAMETER_NAMES."""
+def format_parameters(parameters, conditions, names=PARAMETER_NAMES, product="asar8"):
+    """Text of the parameter file, one 'name = value' a line in the given order."""
     seed = conditions["SIGNOFF_SEED"] or "none"
     extracted = extracted_cells(conditions["SIGNOFF_NETLIST"])
     views = f"{', '.join(extracted)} extracted, other cells schematic" if extracted else "all cells schematic"
     lines = [
-        "# asar8 model parameters from block runs in ngspice\n",
+        f"# {product} model parameters from block runs in ngspice\n",
         f"# corner {conditions['SIGNOFF_CORNER']}, mismatch seed {seed}, "
         f"vdd {conditions['SIGNOFF_VDD']} V, fclk {conditions['SIGNOFF_FCLK']} Hz, {views}\n",
     ]
-    for name in PARAMETER_NAMES:
+    for name in names:
         lines.append(f"{name} = {parameters[name]:.10g}\n")
     return "".join(lines)
 
 
-def measure(conditions, deck_folder=DECK_FOLDER):
+def measure(conditions, deck_folder=DECK_FOLDER, decks=DECK_FIGURES):
     """Run every block deck and return the model parameters."""
     folder = Path(conditions["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     parameters = {"vref_v": float(conditions["SIGNOFF_VREF"])}
-    for deck_name, names in DECK_FIGURES.items():
+    for deck_name, names in decks.items():
         source = Path(deck_folder) / f"{deck_name}.sp"
         if not source.is_file():
             raise BlockError(f"deck {source} does not exist")
@@ -171,17 +186,20 @@ def measure(conditions, deck_folder=DECK_FOLDER):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", help="parameter file (default: SIGNOFF_DIR/model_parameters.txt)")
+    parser.add_argument("--width", type=int, choices=(8, 10), default=8, help="resolution of the converter modelled")
     arguments = parser.parse_args(argv)
+    decks = DECK_FIGURES_10 if arguments.width == 10 else DECK_FIGURES
+    names = parameter_names(decks)
     try:
         conditions = read_environment(os.environ)
-        parameters = measure(conditions)
+        parameters = measure(conditions, decks=decks)
         output = Path(arguments.output or Path(conditions["SIGNOFF_DIR"]) / "model_parameters.txt")
-        output.write_text(format_parameters(parameters, conditions))
+        output.write_text(format_parameters(parameters, conditions, names, f"asar{arguments.width}"))
     except (BlockError, OSError) as error:
         print(f"blocks: error: {error}", file=sys.stderr)
         return 1
     print(f"blocks: parameters written to {output}", file=sys.stderr)
-    for name in PARAMETER_NAMES:
+    for name in names:
         print(f"{name} = {parameters[name]:.10g}")
     return 0
 

@@ -6,31 +6,32 @@ import sys
 import numpy as np
 
 from meas.capture import RecordError
-from meas.spectrum import FULL_SCALE_CODES, read_codes
+from meas.spectrum import BITS, read_codes
 
 # Resolve DNL to 1/16 LSB, an eighth of the ramp row's limit
 MIN_HITS_PER_CODE = 16
 
 
-def histogram(codes):
-    """Hits on each code from 0 to 255."""
+def histogram(codes, bits=BITS):
+    """Hits on each code from 0 to 2**bits - 1."""
+    full_scale = 2 ** bits
     codes = np.asarray(codes, dtype=int)
     if len(codes) == 0:
         raise RecordError("the ramp holds no codes")
-    if codes.min() < 0 or codes.max() >= FULL_SCALE_CODES:
-        raise RecordError(f"a code lies outside 0 to {FULL_SCALE_CODES - 1}")
-    return np.bincount(codes, minlength=FULL_SCALE_CODES)
+    if codes.min() < 0 or codes.max() >= full_scale:
+        raise RecordError(f"a code lies outside 0 to {full_scale - 1}")
+    return np.bincount(codes, minlength=full_scale)
 
 
-def dnl_inl(codes):
-    """DNL and INL in LSB of codes 1 to 254 from a uniform ramp over the whole range.
+def dnl_inl(codes, bits=BITS):
+    """DNL and INL in LSB of every code but the two end codes, from a uniform ramp over the whole range.
 
     The end codes take the overdrive, so they are left out and the mean hit count
     of the inner codes is one LSB. INL is read at each code's upper transition,
-    with the transitions into codes 1 and 255 as end points.
+    with the transitions into code 1 and into the last code as end points.
     """
-    hits = histogram(codes)
-    last = FULL_SCALE_CODES - 1
+    hits = histogram(codes, bits)
+    last = 2 ** bits - 1
 
     # Check that the ramp overdrives both ends
     if hits[0] == 0:
@@ -56,9 +57,9 @@ def worst(codes, values):
     return float(abs(values[index])), int(codes[index])
 
 
-def dnl_max(codes):
+def dnl_max(codes, bits=BITS):
     """Largest DNL magnitude in LSB, and its code."""
-    inner, dnl, _ = dnl_inl(codes)
+    inner, dnl, _ = dnl_inl(codes, bits)
     return worst(inner, dnl)
 
 
@@ -75,12 +76,13 @@ def print_figures(inner, dnl, inl):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="codes file of the ramp, one decimal code a line")
+    parser.add_argument("--bits", type=int, choices=(8, 10), default=BITS, help="resolution of the codes")
     args = parser.parse_args(argv)
 
     print(f"reading {args.codes}", file=sys.stderr)
     try:
-        codes = read_codes(args.codes)
-        inner, dnl, inl = dnl_inl(codes)
+        codes = read_codes(args.codes, args.bits)
+        inner, dnl, inl = dnl_inl(codes, args.bits)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -17,8 +17,8 @@ TONE_CYCLES = 205
 TONE_DBFS = -0.5
 TONE_PHASE = 0.3
 
-# Ramp: about 60 conversions a code, overdriving both ends by 20 mV
-RAMP_RECORD = 16384
+# Ramp: about 60 conversions a code at 8 bits and 30 at 10, overdriving both ends by 20 mV
+RAMP_RECORD = {8: 16384, 10: 32768}
 RAMP_OVERDRIVE_V = 0.02
 
 
@@ -33,22 +33,22 @@ def tone_inputs(vref, record=TONE_RECORD, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
     return vref / 2 + amplitude * np.sin(2 * np.pi * cycles * index / record + TONE_PHASE)
 
 
-def ramp_inputs(vref, record=RAMP_RECORD, overdrive=RAMP_OVERDRIVE_V):
+def ramp_inputs(vref, record=RAMP_RECORD[8], overdrive=RAMP_OVERDRIVE_V):
     """VIN at each sampling instant of a slow ramp across the range."""
     return np.linspace(-overdrive, vref + overdrive, record)
 
 
-def read_codes(path, expected):
-    """Read a column of codes, each from 0 to 255, and check its length."""
-    codes = spectrum.read_codes(path)
+def read_codes(path, expected, bits=8):
+    """Read a column of codes of the given resolution and check its length."""
+    codes = spectrum.read_codes(path, bits)
     if len(codes) != expected:
         raise ModelError(f"{path} holds {len(codes)} codes, {expected} expected")
     return codes
 
 
-def run_model(directory, parameters, inputs, name, seed):
-    """Compile the model with the control logic and convert the given inputs."""
-    image = os.path.join(directory, "asar8_model.vvp")
+def run_model(directory, parameters, inputs, name, seed, width=8):
+    """Compile the model with the control logic at the given width and convert the given inputs."""
+    image = os.path.join(directory, f"asar{width}_model.vvp")
     inputs_path = os.path.join(directory, f"{name}_inputs.txt")
     codes_path = os.path.join(directory, f"{name}_codes.txt")
     np.savetxt(inputs_path, inputs, fmt="%.9f")
@@ -57,27 +57,27 @@ def run_model(directory, parameters, inputs, name, seed):
 
     # Compile from the sources, so that a patched copy is what runs
     print(f"compiling the model into {image}", file=sys.stderr)
-    subprocess.run(["iverilog", "-g2012", "-o", image, *MODEL_SOURCES], check=True)
+    subprocess.run(["iverilog", "-g2012", f"-Pmodel_tb.WIDTH={width}", "-o", image, *MODEL_SOURCES], check=True)
 
-    print(f"converting {len(inputs)} inputs ({name}, seed {seed})", file=sys.stderr)
+    print(f"converting {len(inputs)} inputs at {width} bits ({name}, seed {seed})", file=sys.stderr)
     result = subprocess.run(
         ["vvp", "-n", image, f"+parameters={parameters}", f"+inputs={inputs_path}",
-         f"+codes={codes_path}", f"+seed={seed}"],
+         f"+codes={codes_path}", f"+seed={seed}", "+res=1"],
         capture_output=True, text=True)
     sys.stderr.write(result.stdout)
     sys.stderr.write(result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"model run {name} failed with status {result.returncode}")
-    return read_codes(codes_path, len(inputs))
+    return read_codes(codes_path, len(inputs), width)
 
 
-def run_blocks(directory):
+def run_blocks(directory, width=8):
     """Run the block simulations of this corner and sample; return the parameter file."""
     parameters = os.path.join(directory, "model_parameters.txt")
     if os.path.exists(parameters):
         os.remove(parameters)
-    print("running the block simulations", file=sys.stderr)
-    result = subprocess.run([sys.executable, "-m", "meas.blocks", "--output", parameters])
+    print(f"running the block simulations for {width} bits", file=sys.stderr)
+    result = subprocess.run([sys.executable, "-m", "meas.blocks", "--output", parameters, "--width", str(width)])
     if result.returncode != 0 or not os.path.isfile(parameters):
         raise ModelError(f"block runs failed with status {result.returncode}")
     return parameters
@@ -99,54 +99,60 @@ def expand_deck(path, root):
     return expanded
 
 
-def run_transistors(directory, root):
+def run_transistors(directory, root, width=8):
     """Run the convert deck on the transistor converter and capture its codes."""
-    lines = expand_deck(os.path.join(root, "benches", "convert.sp"), root)
+    deck = "convert10.sp" if width == 10 else "convert.sp"
+    lines = expand_deck(os.path.join(root, "benches", deck), root)
 
     # Put the corner's header and the cells after the title line
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines[1:1] = [f".include {header}", f".include {netlist}"]
-    local = os.path.join(directory, "convert.sp")
+    local = os.path.join(directory, deck)
     with open(local, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-    print("running the transistor converter", file=sys.stderr)
-    with open(os.path.join(directory, "convert.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    print(f"running the transistor converter, {deck}", file=sys.stderr)
+    stem = os.path.splitext(deck)[0]
+    with open(os.path.join(directory, f"{stem}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise ModelError(f"ngspice failed on the convert deck with status {result.returncode}")
+        raise ModelError(f"ngspice failed on {deck} with status {result.returncode}")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    record = capture.read_record(os.path.join(directory, "convert.txt"), ("eoc",) + capture.DATA_COLUMNS)
-    codes = [code for _, code in capture.codes_at_eoc(record, vdd)]
-    if len(codes) < len(capture.EXPECTED_CODES):
-        raise ModelError(f"the transistor converter gave {len(codes)} codes, {len(capture.EXPECTED_CODES)} expected")
-    return codes[:len(capture.EXPECTED_CODES)]
+    columns = capture.data_columns(width)
+    record = capture.read_record(os.path.join(directory, f"{stem}.txt"), ("eoc",) + columns)
+    codes = [code for _, code in capture.codes_at_eoc(record, vdd, columns)]
+    expected = capture.expected_codes(width)
+    if len(codes) < len(expected):
+        raise ModelError(f"the transistor converter gave {len(codes)} codes, {len(expected)} expected")
+    return codes[:len(expected)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("digitize", "ramp", "agree"))
+    parser.add_argument("bench", choices=("digitize", "ramp", "agree", "digitize10", "ramp10", "agree10"))
     args = parser.parse_args(argv)
 
     directory = os.environ["SIGNOFF_DIR"]
     root = os.getcwd()
     vref = float(os.environ["SIGNOFF_VREF"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    width = 10 if args.bench.endswith("10") else 8
+    bench = args.bench.removesuffix("10")
 
     try:
-        parameters = run_blocks(directory)
-        if args.bench == "digitize":
-            codes = run_model(directory, parameters, tone_inputs(vref), "tone", seed)
+        parameters = run_blocks(directory, width)
+        if bench == "digitize":
+            codes = run_model(directory, parameters, tone_inputs(vref), "tone", seed, width)
             spectrum.print_figures(spectrum.tone_figures(codes, TONE_CYCLES))
-        elif args.bench == "ramp":
-            codes = run_model(directory, parameters, ramp_inputs(vref), "ramp", seed)
-            linearity.print_figures(*linearity.dnl_inl(codes))
+        elif bench == "ramp":
+            codes = run_model(directory, parameters, ramp_inputs(vref, RAMP_RECORD[width]), "ramp", seed, width)
+            linearity.print_figures(*linearity.dnl_inl(codes, width))
         else:
             held = np.array(capture.HELD_INPUTS_MV) / 1000
-            model_codes = run_model(directory, parameters, held, "held", seed)
-            transistor_codes = run_transistors(directory, root)
+            model_codes = run_model(directory, parameters, held, "held", seed, width)
+            transistor_codes = run_transistors(directory, root, width)
             for number, (model_code, transistor_code) in enumerate(zip(model_codes, transistor_codes), start=1):
                 print(f"model_code_{number} = {model_code}")
                 print(f"transistor_code_{number} = {transistor_code}")

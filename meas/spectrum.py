@@ -10,7 +10,6 @@ import numpy as np
 from meas.capture import RecordError
 
 BITS = 8
-FULL_SCALE_CODES = 2 ** BITS
 MIN_SAMPLES = 128
 
 # A coherent tone leaves only noise in the bins beside it, some 40 dB below
@@ -43,16 +42,17 @@ def read_column(path):
     return np.array(values)
 
 
-def read_codes(path):
-    """Read a column of decimal codes, each an integer from 0 to 255."""
+def read_codes(path, bits=BITS):
+    """Read a column of decimal codes, each an integer from 0 to 2**bits - 1."""
+    full_scale = 2 ** bits
     codes = []
     for number, text in read_lines(path):
         try:
             code = int(text)
         except ValueError:
             raise RecordError(f"{path}:{number}: {text!r} is not a decimal code") from None
-        if not 0 <= code < FULL_SCALE_CODES:
-            raise RecordError(f"{path}:{number}: code {code} is outside 0 to {FULL_SCALE_CODES - 1}")
+        if not 0 <= code < full_scale:
+            raise RecordError(f"{path}:{number}: code {code} is outside 0 to {full_scale - 1}")
         codes.append(code)
     return np.array(codes)
 
@@ -98,10 +98,10 @@ def tone_bin(codes, cycles=None, power=None):
     return cycles
 
 
-def spectrum_dbfs(codes):
+def spectrum_dbfs(codes, bits=BITS):
     """Frequency as a fraction of fs, and each bin in dB against a full-scale sine."""
     power = power_spectrum(codes)
-    full_scale_power = (FULL_SCALE_CODES / 2) ** 2 / 2
+    full_scale_power = (2 ** bits / 2) ** 2 / 2
     frequency = np.arange(len(power)) / len(codes)
     return frequency, 10 * np.log10(np.maximum(power, 1e-30) / full_scale_power)
 
@@ -134,11 +134,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="codes file, one decimal code a line")
     parser.add_argument("--cycles", type=int, default=None, help="tone cycles in the record (default: the largest bin)")
+    parser.add_argument("--bits", type=int, choices=(8, 10), default=BITS, help="resolution of the codes")
     args = parser.parse_args(argv)
 
     print(f"reading {args.codes}", file=sys.stderr)
     try:
-        codes = read_codes(args.codes)
+        codes = read_codes(args.codes, args.bits)
         figures = tone_figures(codes, args.cycles)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -49,13 +49,14 @@ def check_paths(paths):
 
 # Ramp: transfer, DNL and INL
 
-def plot_ramp(inputs_v, codes, vref, path, run):
-    lsb = vref / 256
+def plot_ramp(inputs_v, codes, vref, path, run, bits=8):
+    last = 2 ** bits - 1
+    lsb = vref / 2 ** bits
     order = np.argsort(inputs_v)
     vin_mv = 1000 * inputs_v[order]
     ordered = codes[order]
-    ideal = np.clip(np.floor(inputs_v[order] / lsb), 0, 255)
-    inner, dnl, inl = linearity.dnl_inl(codes)
+    ideal = np.clip(np.floor(inputs_v[order] / lsb), 0, last)
+    inner, dnl, inl = linearity.dnl_inl(codes, bits)
     dnl_max, dnl_code = linearity.worst(inner, dnl)
     inl_max, inl_code = linearity.worst(inner, inl)
 
@@ -68,30 +69,30 @@ def plot_ramp(inputs_v, codes, vref, path, run):
 
     # Zoom on the MSB transition, where the largest group changes
     inset = top.inset_axes([0.70, 0.10, 0.28, 0.55])
-    middle = np.abs(vin_mv - 500 * vref) < 4000 * lsb
+    middle = np.abs(vin_mv - 500 * vref) < 4000 * lsb * 2 ** (bits - 8)
     inset.plot(vin_mv[middle], ideal[middle], color="0.6", linestyle="--", linewidth=1)
     inset.step(vin_mv[middle], ordered[middle], where="post", color="C0", linewidth=1)
     inset.set_title("around VREF/2", fontsize=7, pad=2)
     inset.tick_params(labelsize=6)
 
-    bottom.vlines(inner, 0, dnl, color="C0", linewidth=1, label="DNL")
+    bottom.vlines(inner, 0, dnl, color="C0", linewidth=1 if bits == 8 else 0.5, label="DNL")
     bottom.plot(inner, inl, color="C1", linewidth=1, label="INL")
     for limit in (-DNL_LIMIT_LSB, DNL_LIMIT_LSB):
         bottom.axhline(limit, color="C3", linestyle="--", linewidth=0.8)
-    bottom.set_xlim(0, 255)
+    bottom.set_xlim(0, last)
     bottom.set_xlabel("code", labelpad=1)
     bottom.set_ylabel("LSB")
     bottom.legend(loc="lower left", ncol=2)
     bottom.set_title(f"largest |DNL| {dnl_max:.3f} LSB at code {dnl_code} (dashed: 0.5 LSB), "
                      f"largest |INL| {inl_max:.3f} LSB at code {inl_code}", fontsize=8)
-    save(figure, path, "Transfer, DNL and INL from a ramp", run)
+    save(figure, path, f"Transfer, DNL and INL from a ramp, {bits} bits", run)
 
 
 # Tone: spectrum
 
-def plot_spectrum(codes, cycles, sample_rate, path, run):
+def plot_spectrum(codes, cycles, sample_rate, path, run, bits=8):
     figures = spectrum.tone_figures(codes, cycles)
-    frequency, level = spectrum.spectrum_dbfs(codes)
+    frequency, level = spectrum.spectrum_dbfs(codes, bits)
 
     figure, axes = new_figure()
     axes.plot(frequency[1:] * sample_rate / 1e3, level[1:], color="C0", linewidth=0.7)
@@ -105,7 +106,7 @@ def plot_spectrum(codes, cycles, sample_rate, path, run):
                f"ENOB {figures['enob']:.2f} bits")
     axes.text(0.98, 0.96, summary, transform=axes.transAxes, ha="right", va="top",
               bbox={"facecolor": "white", "edgecolor": "0.7"})
-    save(figure, path, "Spectrum of a tone, rectangular window", run)
+    save(figure, path, f"Spectrum of a tone at {bits} bits, rectangular window", run)
 
 
 # Converter record: one conversion and the timing
@@ -242,6 +243,8 @@ def main(argv=None):
     parser.add_argument("--convert", metavar="RECORD", help="wrdata record of the convert bench")
     parser.add_argument("--convert-run", help="run named in the record plots' titles (default: the record)")
     parser.add_argument("--conversion", type=int, default=1, help="conversion plotted from the record")
+    parser.add_argument("--bits", type=int, choices=(8, 10), default=8,
+                        help="resolution of the ramp and tone codes; 10 writes ramp10.png and spectrum10.png")
     parser.add_argument("--vref", type=float, default=0.8)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--sample-rate", type=float, default=200e3)
@@ -252,6 +255,7 @@ def main(argv=None):
 
     output = pathlib.Path(args.output_dir)
     output.mkdir(parents=True, exist_ok=True)
+    suffix = "10" if args.bits == 10 else ""
     try:
         # Check every input before drawing anything
         check_paths((args.ramp or []) + [path for path in (args.tone, args.convert) if path])
@@ -260,15 +264,16 @@ def main(argv=None):
             inputs_path, codes_path = args.ramp
             print(f"reading {inputs_path} and {codes_path}")
             inputs_v = spectrum.read_column(inputs_path)
-            codes = spectrum.read_codes(codes_path)
+            codes = spectrum.read_codes(codes_path, args.bits)
             if len(inputs_v) != len(codes):
                 raise RecordError(f"{len(inputs_v)} inputs against {len(codes)} codes")
-            plot_ramp(inputs_v, codes, args.vref, output / "ramp.png", args.ramp_run or codes_path)
+            plot_ramp(inputs_v, codes, args.vref, output / f"ramp{suffix}.png", args.ramp_run or codes_path, args.bits)
 
         if args.tone:
             print(f"reading {args.tone}")
-            codes = spectrum.read_codes(args.tone)
-            plot_spectrum(codes, args.cycles, args.sample_rate, output / "spectrum.png", args.tone_run or args.tone)
+            codes = spectrum.read_codes(args.tone, args.bits)
+            plot_spectrum(codes, args.cycles, args.sample_rate, output / f"spectrum{suffix}.png",
+                          args.tone_run or args.tone, args.bits)
 
         if args.convert:
             print(f"reading {args.convert}")

@@ -10,27 +10,27 @@ PERIOD = 500e-9
 STEP = 1e-9
 
 
-def synthetic_record(path, codes, release_cycles=0.5, first_eoc_cycle=15, late=20e-9):
+def synthetic_record(path, codes, release_cycles=0.5, first_eoc_cycle=15, late=20e-9, pins=8, cycles_each=10):
     """Write a wrdata-style record of a converter that produces the given codes."""
-    cycles = first_eoc_cycle + 10 * len(codes) + 3
+    cycles = first_eoc_cycle + cycles_each * len(codes) + 3
     time = np.arange(0, cycles * PERIOD, STEP)
     clk = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
     release = release_cycles * PERIOD + PERIOD / 4
     pd = np.where(time < release, VDD, 0.0)
     eoc = np.zeros_like(time)
-    data = np.zeros((8, len(time)))
+    data = np.zeros((pins, len(time)))
 
     # Raise eoc and load the code a little after the conversion's last rising edge
     for number, code in enumerate(codes):
-        edge = (np.ceil(release / PERIOD) + first_eoc_cycle - 1 + 10 * number) * PERIOD
+        edge = (np.ceil(release / PERIOD) + first_eoc_cycle - 1 + cycles_each * number) * PERIOD
         start = edge + late
         eoc[(time >= start) & (time < start + PERIOD)] = VDD
-        for bit in range(8):
-            level = VDD if (code >> (7 - bit)) & 1 else 0.0
+        for bit in range(pins):
+            level = VDD if (code >> (pins - 1 - bit)) & 1 else 0.0
             data[bit, time >= start] = level
 
     columns = [time, clk, pd, eoc] + list(data)
-    names = ["time", "v(clk)", "v(pd)", "v(eoc)"] + [f"v(data{bit})" for bit in range(7, -1, -1)]
+    names = ["time", "v(clk)", "v(pd)", "v(eoc)"] + [f"v(data{bit})" for bit in range(pins - 1, -1, -1)]
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
     return path
 
@@ -223,3 +223,37 @@ def test_closest_residual_is_read_at_its_own_decision(tmp_path):
     assert bit == 2
     assert measured == pytest.approx(0.123e-3, abs=1e-9)
     assert ideal == pytest.approx(0.53779 - 172 * lsb)
+
+
+def test_ten_bit_codes_msb_in_data9(tmp_path):
+    path = synthetic_record(tmp_path / "convert10.txt", capture.EXPECTED_CODES_10, pins=10, cycles_each=12)
+    columns = capture.data_columns(10)
+    record = capture.read_record(path, ("eoc",) + columns)
+    codes = [code for _, code in capture.codes_at_eoc(record, VDD, columns)]
+    assert codes == list(capture.EXPECTED_CODES_10)
+
+
+def test_eight_bit_codes_read_left_aligned_on_ten_pins():
+    assert capture.left_aligned([688, 1020, 4], 10, 8) == [172, 255, 1]
+
+
+def test_low_bit_set_in_eight_bit_mode_fails():
+    with pytest.raises(capture.RecordError, match="low bit"):
+        capture.left_aligned([688, 689], 10, 8)
+
+
+def test_ten_bit_wake_counts_to_a_code_within_one(tmp_path, capsys):
+    path = synthetic_record(tmp_path / "wake10.txt", [5, 687, 688], first_eoc_cycle=17, pins=10, cycles_each=12)
+    assert capture.main(["wake10", "--record", str(path), "--vdd", str(VDD), "--pins", "10", "--expected", "688"]) == 0
+    assert "first_code_cycles = 29" in capsys.readouterr().out
+
+
+def test_ten_bit_run_reads_its_expected_code(tmp_path, capsys):
+    path = synthetic_record(tmp_path / "run10.txt", [688, 690], first_eoc_cycle=17, pins=10, cycles_each=12)
+    assert capture.main(["run10", "--record", str(path), "--vdd", str(VDD), "--pins", "10", "--conversions", "2"]) == 0
+    assert "code_error = 2" in capsys.readouterr().out
+
+
+def test_ten_bit_thresholds_step_below_the_eight_bit_code():
+    # After eight decisions of 688 = 172 * 4 the ninth trial tests 688 + 2, the tenth 688 + 1
+    assert capture.trial_thresholds_lsb(688, 10)[-2:] == [690, 689]
