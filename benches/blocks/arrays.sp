@@ -182,6 +182,10 @@ let weight0_lsb = weights[0]
 let y_lsb = y_level / lsb
 print weight7_lsb weight6_lsb weight5_lsb weight4_lsb weight3_lsb weight2_lsb weight1_lsb weight0_lsb y_lsb
 
+* Take the mid-scale step (80 to 7F) against the lower bits' sum plus one, negative when narrow
+let midscale_step_lsb = weights[7] - lower - 1
+print midscale_step_lsb
+
 * Take the pedestal at each input as Z - Y at its code near Y, less what VIN, the weights
 * and Y give. It holds the switch's charge injection, the kick of DAC1's MSB step through
 * the core and what the load's non-linearity leaves. Z held minus VIN 290 ns after each
