@@ -1,7 +1,7 @@
 dac_array step weight and bit weights with the comparator core as load
 
 * Array geometry, as typed out by scripts/gen_dac_array.py
-.param unit_side=6.6 term_side=1.02
+.param unit_side=6.6 term_side=1.05
 .param unit_cap={sw_cap_mim_ca*pow(unit_side + sw_cap_mim_dw*1e6, 2)}
 .param term_cap={sw_cap_mim_ca*pow(term_side + sw_cap_mim_dw*1e6, 2)}
 vunit_cap unit_cap_ff 0 {1e15*unit_cap}

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Unit and termination sides, in um; lvs holds them to the netlist's
 UNIT = 6.6
-TERM = 1.02
+TERM = 1.05
 
 # Unit grid, from the MIM rules with some margin: met3 surrounds capm by 0.14 um, and
 # a bottom plate keeps 1.2 um from the next one (1.34 um from its capm)
@@ -41,6 +41,13 @@ GAP_LINES = {7: [(1, 0.35), (2, 0.0)], 6: [(0, 0.0)], 5: [(1, -0.35)]}
 # within Magic's 8 um side halo; the exit, the reset wire and the fence are narrow
 MESH = 0.8
 WIRE = 0.4
+
+# Mesh ends, measured outward from the outer units' capm edges. The rows run over their end
+# units wholly. The columns stop short over rows 0 and 15 because those rows also take the
+# fence's coupling to the top plate, and this cut sets the bit 7 group's top-to-bottom
+# coupling to that of the lower groups plus one unit's share (mid-scale step in arrays.sp).
+ROW_END = 0.0
+COLUMN_END = -1.55
 
 # Met2 skirts under the gaps around every plate, so that the top plate's fringe ends on a
 # bottom plate rather than on the substrate
@@ -150,10 +157,12 @@ class Array(Drawing):
         """Met4 mesh over the unit centres, a fence on bit 7 around it, and the exit."""
         centre = UNIT / 2
         spans = {}
+        reach = ROW_END - MESH / 2
         for row in range(SIZE):
-            spans[row, "row"] = [(capm_x(0) + centre - 1.0, capm_x(SIZE - 1) + centre + 1.0)]
+            spans[row, "row"] = [(capm_x(0) - reach, capm_x(SIZE - 1) + UNIT + reach)]
+        reach = COLUMN_END - MESH / 2
         for column in range(SIZE):
-            spans[column, "column"] = [(capm_y(0) + centre, capm_y(SIZE - 1) + centre)]
+            spans[column, "column"] = [(capm_y(0) - reach, capm_y(SIZE - 1) + UNIT + reach)]
 
         # Keep the mesh off the termination's plate, which is on vss, and reach its centre from the left
         row, column = next((r, c) for r in range(SIZE) for c in range(SIZE) if rows[r][c] == "t")

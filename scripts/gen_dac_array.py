@@ -15,8 +15,10 @@ UNIT_SIDE_UM = 6.6
 
 # Top-plate parasitic at tt from dac_weight on signoff/dac_array.toml: extracted array and
 # core, schematic switch and the bench's wire estimate. The drawn switch and the extracted kit
-# cells later gave 75.0 fF, 0.004 % of gain, so the termination was kept.
-TOP_PARASITIC_FF = 74.1
+# cells later gave 75.0 fF, 0.004 % of gain, so the termination was kept. Drawing the mesh over
+# the outer units lowered the figure by 0.16 fF (73.69 to 73.53 fF with the drawn switch), and
+# the termination follows it, so the gain error stays where it was.
+TOP_PARASITIC_FF = 73.94
 
 # The sampling pedestal adds 0.04 to 0.13 % of gain error from slow_cold to fast_hot
 # (switch_leak). Taking this much more off the termination lowers the array's gain error
