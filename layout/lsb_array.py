@@ -201,7 +201,7 @@ def main():
         print(f"{plate}: {side:g} um square over the slice at x = {x:g} um")
 
     # Join the crosses and take the top plate out at the right edge
-    right_edge = max(end for _, end, _ in ends) + 1.0
+    right_edge = DRIVER_X + len(slices) * SLICE
     drawing.wire("met4", ends[0][0], CENTRE_Y, right_edge - WIRE / 2, CENTRE_Y, WIRE)
     drawing.label("top", "met4", right_edge - 0.3, CENTRE_Y)
 
@@ -216,7 +216,7 @@ def main():
     drawing.label("vref", "met3", sum(strap) / 2, BOTTOM_EDGE + 0.3)
 
     # Run the rails across the row, with the kit cells' well
-    row_end = DRIVER_X + len(slices) * SLICE
+    row_end = right_edge
     vss_x = 1.0
     drawing.box("met1", vss_x - 0.3, -0.24, row_end, 0.24)
     drawing.box("met1", DRIVER_X - 0.1, 2.48, row_end, 2.96)
