@@ -7,12 +7,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: all flow tables dac layout plot datasheet-plots test pytest signoff pending clean crossings wiring
 
-all: logic-cosim flow spice/sar_logic.spice spice/dac_array.spice layout lef
+all: logic-cosim flow spice/sar_logic.spice spice/sar_logic10.spice spice/dac_array.spice layout lef
 
 include logic.mk
 
-# Place and route the control logic into build/flow
-flow: $(LOGIC_ROUTED)/6_final.v
+# Place and route the control logic at both widths, into build/flow and build/flow10
+flow: $(LOGIC_ROUTED)/6_final.v $(LOGIC10_ROUTED)/6_final.v
 
 # Regenerate the DAC array netlist
 spice/dac_array.spice: scripts/gen_dac_array.py

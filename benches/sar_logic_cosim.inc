@@ -3,11 +3,11 @@
 .subckt sar_logic clk pd comp sample reset_ref ref7 ref6 ref5 ref4 ref3 ref2 ref1 ref0
 + gnd7 gnd6 gnd5 gnd4 gnd3 gnd2 gnd1 gnd0 latch data7 data6 data5 data4 data3 data2 data1 data0 eoc vdd vss
 
-* inputs to events
-ain [%vd(clk vss) %vd(pd vss) %vd(comp vss)] [clk_d pd_d comp_d] sar_logic_in
+* inputs to events, with the RTL's res tied high, since asar8 converts at 8 bits only
+ain [%vd(clk vss) %vd(pd vss) %vd(comp vss) %vd(vdd vss)] [clk_d pd_d comp_d res_d] sar_logic_in
 
 * RTL in Icarus, ports in module order with vectors MSB first
-alogic [clk_d pd_d comp_d]
+alogic [clk_d pd_d comp_d res_d]
 + [sample_d reset_ref_d ref7_d ref6_d ref5_d ref4_d ref3_d ref2_d ref1_d ref0_d
 + gnd7_d gnd6_d gnd5_d gnd4_d gnd3_d gnd2_d gnd1_d gnd0_d latch_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d eoc_d] sar_logic_rtl

@@ -11,6 +11,7 @@ export PLATFORM = sky130hd
 # Sources and constraints
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_logic.sv
 export SYNTH_HDL_FRONTEND = slang
+export SYNTH_CANONICALIZE_TCL = $(LOGIC_FLOW_DIR)/no_res_pin.tcl
 export SDC_FILE = $(LOGIC_FLOW_DIR)/constraint.sdc
 export LOGIC_SDC = $(LOGIC_FLOW_DIR)/constraint.sdc
 

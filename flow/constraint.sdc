@@ -33,6 +33,17 @@ set_input_delay -clock clk -max 450.0 [get_ports comp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports pd]
 set_input_delay -clock clk -clock_fall -max 125.0 [get_ports pd]
 
+# Resolution
+# asar10's microcontroller sets res from a falling-edge register as it does pd,
+# and the logic reads it at the rising edge that starts a conversion, so res
+# takes pd's delays. asar8's logic has no res port.
+set res_port [get_ports -quiet res]
+if {[llength $res_port] > 0} {
+    set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $res_port
+    set_input_delay -clock clk -clock_fall -min 0.0 $res_port
+    set_input_delay -clock clk -clock_fall -max 125.0 $res_port
+}
+
 # Analog outputs
 # The arrays settle within 200 ns ahead of the latch's evaluation at the falling
 # edge, so plate drives, sample and reset_ref must reach the pins within 50 ns of

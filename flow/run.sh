@@ -2,8 +2,11 @@
 # asar8 control logic flow
 set -euo pipefail
 
-work=${1:?usage: flow/run.sh WORK_HOME}
+work=${1:?usage: flow/run.sh WORK_HOME [CONFIG]}
 root=$(cd "$(dirname "$0")/.." && pwd)
+config=$(realpath "${2:-$root/flow/config.mk}")
+design=$(sed -n 's/^export DESIGN_NICKNAME = *//p' "$config" | tail -n 1)
+[ -n "$design" ] || { echo "flow: $config sets no DESIGN_NICKNAME" >&2; exit 1; }
 
 # Check the tools and the kit
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
@@ -18,13 +21,13 @@ work=$(cd "$work" && pwd)
 case "$work" in
   /opt/*) echo "flow: refusing to write under /opt ($work)" >&2; exit 1 ;;
 esac
-echo "flow: sar_logic on sky130hd into $work"
+echo "flow: $design on sky130hd into $work, from $config"
 
 # Start from synthesis, because the stock flow's own dependencies miss a changed SDC or setting
 for folder in logs objects reports results; do
-  rm -rf "${work:?}/$folder/sky130hd/sar_logic"
+  rm -rf "${work:?}/$folder/sky130hd/$design"
 done
 start=$(date +%s)
 TMPDIR=/tmp make -C "$FLOW_HOME" --no-print-directory \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish
+  DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 finish
 echo "flow: done in $(( $(date +%s) - start )) s"

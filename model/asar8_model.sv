@@ -1,25 +1,33 @@
-// asar8 real-number model
+// asar8 and asar10 real-number model
 
 `timescale 1ns / 1ps
 
-module asar8_model (
-    input  logic       clk,
-    input  logic       pd,
-    input  real        vin,
-    output logic [7:0] data,
-    output logic       eoc
+module asar8_model #(
+    parameter int WIDTH = 8
+) (
+    input  logic             clk,
+    input  logic             pd,
+    input  logic             res,
+    input  real              vin,
+    output logic [WIDTH-1:0] data,
+    output logic             eoc
 );
 
   // The logic captures comp at the rising edge and the delayed latch clock resets it
   // this long after; the comp_hold row keeps the converter's own figure above it.
   localparam real COMP_HOLD_NS = 1.0;
   localparam logic [7:0] SAMPLING_CODE = 8'h80;
+  localparam int EXTRA_BITS = WIDTH - 8;
+  localparam int PARAMETER_COUNT = 25;
+  localparam logic [PARAMETER_COUNT-1:0] NEEDED = EXTRA_BITS > 0 ? '1 : 25'h07F_FFFF;
 
   // Block-run parameters
   real vref_v;
   real weight_lsb[0:7];
   real y_lsb;
   real pedestal_mv[0:8];
+  real lsb1_weight_lsb;
+  real lsb0_weight_lsb;
   real offset_mv;
   real noise_mv;
   real delay_1mv_ns;
@@ -31,6 +39,7 @@ module asar8_model (
   real held;
   real z;
   real y;
+  real y_drop_lsb;
   real overdrive;
   real delay_ns;
   real last_rise_ns;
@@ -40,16 +49,19 @@ module asar8_model (
   integer metastable_count;
 
   // Control logic
-  logic       sample;
-  logic       reset_ref;
-  logic [7:0] ref_on;
-  logic [7:0] gnd;
-  logic       latch;
+  logic             sample;
+  logic             reset_ref;
+  logic [WIDTH-1:0] ref_on;
+  logic [WIDTH-1:0] gnd;
+  logic             latch;
 
-  sar_logic control (
+  sar_logic #(
+      .WIDTH(WIDTH)
+  ) control (
       .clk(clk),
       .pd(pd),
       .comp(comp),
+      .res(res),
       .sample(sample),
       .reset_ref(reset_ref),
       .ref_on(ref_on),
@@ -64,7 +76,7 @@ module asar8_model (
     string path;
     integer file;
     integer status;
-    reg [22:0] seen;
+    reg [PARAMETER_COUNT-1:0] seen;
     integer index;
     reg [8*64-1:0] name;
     reg [8*256-1:0] line;
@@ -97,12 +109,14 @@ module asar8_model (
             pedestal_mv[index] = value;
             seen[14 + index] = 1'b1;
           end
+        if (name == "lsb1_weight_lsb") begin lsb1_weight_lsb = value; seen[23] = 1'b1; end
+        if (name == "lsb0_weight_lsb") begin lsb0_weight_lsb = value; seen[24] = 1'b1; end
       end
     end
     $fclose(file);
 
-    // Demand every parameter
-    if (seen != '1) $fatal(1, "%0s lacks model parameters (found mask %b)", path, seen);
+    // Demand every parameter, the Y plates' weights only at more than 8 bits
+    if ((seen & NEEDED) != NEEDED) $fatal(1, "%0s lacks model parameters (found mask %b)", path, seen);
     if (vref_v <= 0.0 || tau_ns <= 0.0 || noise_mv < 0.0) $fatal(1, "%0s: parameter out of range", path);
     lsb = vref_v / 256.0;
     $display("model: vref %.4f V, weights %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f LSB, Y %.3f LSB",
@@ -110,6 +124,8 @@ module asar8_model (
              weight_lsb[3], weight_lsb[2], weight_lsb[1], weight_lsb[0], y_lsb);
     $display("model: offset %.4f mV, noise %.4f mV rms, delay %.3f ns at 1 mV, tau %.3f ns, seed %0d",
              offset_mv, noise_mv, delay_1mv_ns, tau_ns, seed);
+    if (EXTRA_BITS > 0)
+      $display("model: %0d bits, Y plates %.4f and %.4f LSB", WIDTH, lsb1_weight_lsb, lsb0_weight_lsb);
   end
 
   // Pedestal against VIN, linear between the nine points and held beyond them
@@ -129,15 +145,21 @@ module asar8_model (
     return 1e-9 * noise_mv * $dist_normal(seed, 0, 1000000);
   endfunction
 
-  // Z: tracks VIN while sampling, then the held charge moved by the bottom plates
+  // Z: tracks VIN while sampling, then the held charge moved by DAC2's plates
   always @* begin
     z = sample ? vin : held;
     for (int bit_index = 0; bit_index < 8; bit_index++)
-      z = z + lsb * weight_lsb[bit_index] * (real'(ref_on[bit_index]) - real'(SAMPLING_CODE[bit_index]));
+      z = z + lsb * weight_lsb[bit_index]
+                  * (real'(ref_on[EXTRA_BITS + bit_index]) - real'(SAMPLING_CODE[bit_index]));
   end
 
-  // Y: grounded by the reset, then DAC1's MSB step
-  always @* y = (reset_ref || sample) ? 0.0 : lsb * y_lsb;
+  // Y: grounded by the reset, then DAC1's MSB step, lowered by each Y plate at ground
+  always @* begin
+    y_drop_lsb = 0.0;
+    if (EXTRA_BITS > 0)
+      y_drop_lsb = (1.0 - real'(ref_on[1])) * lsb1_weight_lsb + (1.0 - real'(ref_on[0])) * lsb0_weight_lsb;
+    y = (reset_ref || sample) ? 0.0 : lsb * (y_lsb - y_drop_lsb);
+  end
 
   // Hold Z at the rising edge that clears F
   always @(negedge sample) held = vin + pedestal(vin);

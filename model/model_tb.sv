@@ -1,16 +1,19 @@
-// asar8 model stimulus
+// asar8 and asar10 model stimulus
 
 `timescale 1ns / 1ps
 
-module model_tb;
+module model_tb #(
+    parameter int WIDTH = 8
+);
 
   localparam real PERIOD_NS = 500.0;
   localparam real RELEASE_NS = 1000.0;
 
   logic clk = 1'b0;
   logic pd = 1'b1;
+  logic res = 1'b1;
   real vin = 0.0;
-  logic [7:0] data;
+  logic [WIDTH-1:0] data;
   logic eoc;
 
   string inputs_path;
@@ -21,9 +24,12 @@ module model_tb;
   integer codes_written = 0;
   integer conversions = 0;
 
-  asar8_model adc (
+  asar8_model #(
+      .WIDTH(WIDTH)
+  ) adc (
       .clk(clk),
       .pd(pd),
+      .res(res),
       .vin(vin),
       .data(data),
       .eoc(eoc)
@@ -47,6 +53,14 @@ module model_tb;
 
   // Open the files and release power-down half a cycle ahead of a rising edge
   initial begin
+    integer resolution;
+    if ($value$plusargs("res=%d", resolution)) begin
+      if (resolution != 0 && resolution != 1) $fatal(1, "+res takes 0 or 1, not %0d", resolution);
+      if (WIDTH == 8 && resolution == 0) $fatal(1, "+res=0 needs a WIDTH above 8");
+      res = resolution[0];
+    end
+    if (WIDTH > 8)
+      $display("model: %0d-bit logic, RES %b, codes on %0d bits", WIDTH, res, WIDTH);
     if (!$value$plusargs("inputs=%s", inputs_path)) $fatal(1, "no +inputs=PATH given");
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "no +codes=PATH given");
     inputs_file = $fopen(inputs_path, "r");
