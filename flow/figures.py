@@ -13,6 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
 DESIGN = "sky130hd/sar_logic/base"
+SOURCES = {
+    "sar_logic": ("rtl/sar_logic.sv", "flow/constraint.sdc", "flow/config.mk", "flow/no_res_pin.tcl"),
+    "sar_logic10": ("rtl/sar_logic.sv", "flow/sar_logic10.sv", "flow/constraint.sdc", "flow/config.mk",
+                    "flow/config10.mk", "flow/pins10.tcl"),
+}
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 FIGURE = re.compile(r"^(slow|fast) (\w+) = (-?\d+(?:\.\d+)?)$")
 PATH = re.compile(r"^(slow|fast) (\w+_path): (.+)$")
@@ -32,16 +37,27 @@ def need(path):
     return path
 
 
-def route_violations(work):
+def routed_design(work):
+    """Name the one design that the flow routed in this work folder."""
+    platform = work / "results" / "sky130hd"
+    names = sorted(folder.name for folder in platform.iterdir() if folder.is_dir()) if platform.is_dir() else []
+    if len(names) != 1:
+        fail(f"{platform} holds {len(names)} designs ({', '.join(names) or 'none'}), one expected")
+    if names[0] not in SOURCES:
+        fail(f"{names[0]} is not a design of this project")
+    return names[0]
+
+
+def route_violations(work, design=DESIGN):
     """Violations left by detailed routing, from the route log, its metrics and its marker report."""
-    log = need(work / "logs" / DESIGN / "5_2_route.log")
+    log = need(work / "logs" / design / "5_2_route.log")
     counts = [int(match[1]) for match in ROUTE_COUNT.finditer(log.read_text())]
     if not counts:
         fail(f"{log} reports no violation count")
-    metrics = json.loads(need(work / "logs" / DESIGN / "5_2_route.json").read_text())
+    metrics = json.loads(need(work / "logs" / design / "5_2_route.json").read_text())
     if "detailedroute__route__drc_errors" not in metrics:
         fail("the route metrics hold no detailedroute__route__drc_errors")
-    markers = need(work / "reports" / DESIGN / "5_route_drc.rpt").read_text()
+    markers = need(work / "reports" / design / "5_route_drc.rpt").read_text()
     listed = len(re.findall(r"^\s*violation type:", markers, flags=re.M))
     if not counts[-1] == metrics["detailedroute__route__drc_errors"] == listed:
         fail(f"route counts disagree: log {counts[-1]}, metrics "
@@ -50,9 +66,10 @@ def route_violations(work):
     return counts[-1]
 
 
-def corner_timing(corner, liberty, results, out):
+def corner_timing(corner, liberty, results, out, name):
     """Time the routed netlist with its parasitics at one corner in its own OpenSTA session."""
     environment = dict(os.environ,
+                       LOGIC_DESIGN=name,
                        LOGIC_CORNER=corner,
                        LOGIC_LIBERTY=str(need(liberty)),
                        LOGIC_NETLIST=str(need(results / "6_final.v")),
@@ -101,18 +118,21 @@ def main():
     work = Path(arguments.work).resolve()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    results = work / "results" / DESIGN
+    name = routed_design(work)
+    design = f"sky130hd/{name}/base"
+    results = work / "results" / design
+    print(f"flow: {name} routed in {work}")
 
     # Refuse a routed design older than its sources
     routed = need(results / "6_final.odb").stat().st_mtime
-    for source in ("rtl/sar_logic.sv", "flow/constraint.sdc", "flow/config.mk"):
+    for source in SOURCES[name]:
         if need(ROOT / source).stat().st_mtime > routed:
             fail(f"{source} is newer than the routed design; run make flow")
 
-    violations = route_violations(work)
+    violations = route_violations(work, design)
 
     # Time each corner alone
-    timing = {corner: corner_timing(corner, Path(os.environ["PDK_ROOT"]) / KIT_LIB / liberty, results, out)
+    timing = {corner: corner_timing(corner, Path(os.environ["PDK_ROOT"]) / KIT_LIB / liberty, results, out, name)
               for corner, liberty in CORNERS.items()}
     counts = {figures["registers"] for figures in timing.values()}
     if len(counts) != 1:

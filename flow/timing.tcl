@@ -1,7 +1,7 @@
-# asar8 control logic timing at one corner
+# asar8 and asar10 control logic timing at one corner
 
 # Read the routed design
-foreach name {LOGIC_LIBERTY LOGIC_NETLIST LOGIC_SPEF LOGIC_SDC LOGIC_CORNER} {
+foreach name {LOGIC_DESIGN LOGIC_LIBERTY LOGIC_NETLIST LOGIC_SPEF LOGIC_SDC LOGIC_CORNER} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts "timing: error: $name is not set"
         exit 1
@@ -11,7 +11,7 @@ set corner $::env(LOGIC_CORNER)
 puts "timing: corner $corner, [file tail $::env(LOGIC_LIBERTY)]"
 read_liberty $::env(LOGIC_LIBERTY)
 read_verilog $::env(LOGIC_NETLIST)
-link_design sar_logic
+link_design $::env(LOGIC_DESIGN)
 read_spef $::env(LOGIC_SPEF)
 
 # Constrain, then fix the derate and the clock whatever the SDC says

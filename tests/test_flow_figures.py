@@ -50,3 +50,17 @@ def test_counts_that_disagree_fail(tmp_path):
     route_files(tmp_path, "[INFO DRT-0199]   Number of violations = 0.\n", errors=0, markers=markers)
     with pytest.raises(SystemExit):
         figures.route_violations(tmp_path)
+
+
+def test_the_one_routed_design_is_named(tmp_path):
+    (tmp_path / "results" / "sky130hd" / "sar_logic10" / "base").mkdir(parents=True)
+    assert figures.routed_design(tmp_path) == "sar_logic10"
+
+
+def test_no_design_or_two_designs_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        figures.routed_design(tmp_path)
+    for name in ("sar_logic", "sar_logic10"):
+        (tmp_path / "results" / "sky130hd" / name).mkdir(parents=True)
+    with pytest.raises(SystemExit):
+        figures.routed_design(tmp_path)

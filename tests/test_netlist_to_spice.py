@@ -8,10 +8,10 @@ CASES = Path(__file__).parent / "cases"
 SCRIPT = Path(__file__).parent.parent / "scripts" / "netlist_to_spice.py"
 
 
-def write(tmp_path, netlist):
+def write(tmp_path, netlist, *options):
     output = tmp_path / "chain.spice"
-    done = subprocess.run([sys.executable, SCRIPT, netlist, CASES / "kit_cells.spice", output, "--ports", "a y vdd vss"],
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, SCRIPT, netlist, CASES / "kit_cells.spice", output, "--ports", "a y vdd vss",
+                           *options], capture_output=True, text=True)
     return done, output
 
 
@@ -42,3 +42,15 @@ def test_a_deviceless_cell_with_signals_is_refused(tmp_path):
     done, _ = write(tmp_path, netlist)
     assert done.returncode != 0
     assert "no devices" in done.stderr
+
+
+def test_the_subcircuit_takes_the_module_name_unless_renamed(tmp_path):
+    done, output = write(tmp_path, CASES / "routed_inverter.v")
+    assert done.returncode == 0, done.stderr
+    module = next(line.split()[1] for line in output.read_text().splitlines() if line.startswith(".subckt"))
+    done, output = write(tmp_path, CASES / "routed_inverter.v", "--name", "chain10")
+    assert done.returncode == 0, done.stderr
+    text = output.read_text()
+    assert module != "chain10"
+    assert ".subckt chain10 a y vdd vss" in text
+    assert text.splitlines()[0].startswith("* chain10 kit-cell netlist")
