@@ -11,3 +11,9 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_logic.sv $(LOGIC_FLOW_DIR)/sar_lo
 export SYNTH_CANONICALIZE_TCL =
 
 export IO_CONSTRAINTS = $(LOGIC_FLOW_DIR)/pins10.tcl
+
+# Build the clock tree without a dummy load cell. With one, CTS balanced a leaf
+# net with a 16x inverter (bufinv_16) whose output drives nothing, which the
+# transistor benches would simulate for no use. The other arguments are the
+# stock flow's with the asar8 buffer list.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list {$(CTS_BUF_LIST)}

@@ -450,7 +450,8 @@ module logic_tb #(
 `ifdef GATES
     $display("gates: %0d half cycles compared, %0d of them with the clock low; the RTL checks counted %0d failures",
              compared, compared_low, failures);
-    if (compared < 2 * CONVERSION_CYCLES * conversions) $fatal(1, "gates: too few cycles were compared");
+    if (compared < 2 * (10 * conversions + Y_BITS * (conversions - short_conversions)))
+      $fatal(1, "gates: too few cycles were compared");
     $display("mismatches = %0d", mismatches);
 `else
     $display("failures = %0d", failures);
