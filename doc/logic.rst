@@ -1,7 +1,8 @@
 Control logic: bench, flow and gate level
 =========================================
 
-The control logic (``rtl/sar_logic.sv``) is checked three ways: as RTL around the real-number model
+The control logic (``rtl/sar_logic.sv``) serves asar8 at its default width of 8 bits and asar10 with
+the parameter WIDTH set to 10 (section `The 10-bit logic`_). At either width it is checked three ways: as RTL around the real-number model
 in Icarus (``logic`` bench, rows logic_bench and logic_reset), through the kit's stock OpenROAD flow
 (``flow`` bench, rows flip_flops, route, setup_slack and hold_slack), and as the routed netlist on
 the kit's cell models beside the RTL (``gates`` bench, row gate_level). The routed netlist is then
@@ -148,3 +149,181 @@ where each row is judged (``signoff run``, every leaf and kit cell extracted):
 - sleep: 2.67 uA at fast_hot, of which the logic draws 2.29 uA (a copy of the sleep bench with the
   same meter), 1.11 uA with the kit cells from their own netlists and 0.69 uA with the Yosys
   netlist.
+
+The 10-bit logic
+----------------
+
+At WIDTH 10 the shift register S and the output register O have 10 bits and the counter K 4 bits.
+A mode flip-flop M takes the resolution input ``res`` at the rising edge that clears F, so a change
+of RES takes effect at the next conversion and never during a search. PD resets M to 1. With M = 1
+the logic converts 10 bits in 12 cycles (166.7 kS/s at 2 MHz). With M = 0 it converts 8 bits in 10
+cycles and loads the code left-aligned on data[9:2], with data[1:0] low, so both modes read on one
+scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Drives or reads
+   * - clk, pd, comp
+     - 1
+     - as in asar8
+   * - res
+     - 1
+     - resolution, high for 10 bits, read as F clears
+   * - sample, reset_ref, latch, eoc
+     - 1
+     - as in asar8
+   * - ref_on[9:2], gnd[9:2]
+     - 8
+     - DAC2's bits 7 to 0, with asar8's decode
+   * - ref_on[1], gnd[1]
+     - 1
+     - the half-unit plate of lsb_array on Y
+   * - ref_on[0], gnd[0]
+     - 1
+     - the quarter-unit plate of lsb_array on Y
+   * - data[9:0]
+     - 10
+     - the code
+
+The sampling cycles are those of asar8. The Y plates rest at VREF (ref_on = 1) in sampling, in
+power-down, before Y is released and through every 8-bit conversion, so the sampling code is
+ref_on = 10'b1000000011 and gnd is the complement of ref_on on every bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - F, K
+     - Action at 10 bits (M = 1)
+     - Action at 8 bits (M = 0)
+   * - 1
+     - 1, 6
+     - Z tracks VIN, Y held at ground, ``eoc`` high
+     - the same
+   * - 2
+     - 1, 7
+     - Z tracks VIN, Y released, RES read at the rising edge that ends the cycle
+     - the same
+   * - 3 to 10
+     - 0, 0 to 7
+     - trial of DAC2's bit 7 - K, as in asar8
+     - the same; K = 7 is the last trial
+   * - 11
+     - 0, 8
+     - ref_on[1] drops to 0, Y falls by half an 8-bit LSB and the trial tests VIN against (c + 1/2) LSB8
+     -
+   * - 12
+     - 0, 9
+     - ref_on[1] follows the ninth decision and ref_on[0] drops to 0, testing VIN against (c + 1/4)
+       or (c + 3/4) LSB8, in the last trial
+     -
+
+After the eighth decision DAC2 holds the decided bits inverted (B2 = 255 - c), so Z - Y lies between
+-1 and 0 LSB8 and a Y plate lowers Y for its trial. A decision of 1 puts the plate back at VREF, a 0
+leaves it at ground. After power-down the first code comes 17 edges after PD is released at 10 bits
+and 15 edges in 8-bit mode.
+
+The RTL has 26 flip-flops: S (10), K (4), F, O (10) and M. All 26 remain after synthesis. Unlike
+asar8, where decisions[0] is dropped, the 10-bit synthesis reads decisions[0] in the decode of
+states that the sequence never reaches, where the index of the shift register falls outside it.
+
+Two branches at the two widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 8-bit sequencer and decode sit in a generate branch of their own, written as asar8 signed them
+off, and the 10-bit logic in the other. Yosys names its intermediate cells with a running count and
+ABC's mapping follows those names, so a rewrite that gives the same 8-bit function still gives
+another netlist (``doc/failures/logic_netlist_under_rewrite.rst``). With the branches, ``make flow``
+gives the same synthesised and routed asar8 netlist, line for line, as before the width parameter.
+
+The port ``res`` exists at both widths in the RTL, and the 8-bit logic never reads it. The asar8 flow
+drops the port before synthesis (``flow/no_res_pin.tcl``), so asar8's routed block, its SPICE
+netlist, the macro's layout and its LVS keep the pin list that they had. The d_cosim view of asar8
+(``benches/sar_logic_cosim.inc``) ties the RTL's ``res`` to its vdd inside the subcircuit, and the
+gate-level run leaves it out of the routed netlist's instance at 8 bits.
+
+Logic bench at 10 bits
+~~~~~~~~~~~~~~~~~~~~~~
+
+You run the bench and its reset test at 10 bits from the project's root with::
+
+    iverilog -g2012 -P logic_tb.WIDTH=10 -P logic_reset_tb.WIDTH=10 -s logic_tb -s logic_reset_tb \
+      -o "$SIGNOFF_DIR/logic10.vvp" rtl/sar_logic.sv model/asar8_model.sv model/logic_tb.sv
+    vvp -n "$SIGNOFF_DIR/logic10.vvp" +parameters=model/ideal_parameters.txt +seed=1
+
+The model (``model/asar8_model.sv``) takes the same WIDTH and the Y plates' steps from the parameter
+file, ``lsb1_weight_lsb`` and ``lsb0_weight_lsb`` in 8-bit LSBs (0.5 and 0.25 in
+``model/ideal_parameters.txt``). It demands them only above 8 bits. The bench keeps its own reference
+of F, K and M and checks every output as at 8 bits, with the Y plates in their own sense, the
+latch evaluations of each conversion (10 or 8), the first code after a wake (17 or 15 edges), and
+the code floor(VIN / LSB10) at 10 bits or 4 floor(VIN / LSB8) in 8-bit mode. Its inputs are every
+10-bit code once at 10 bits, then every 8-bit code once in 8-bit mode, then the two modes mixed.
+An 8-bit input sits 0.4 rather than half an LSB8 above its threshold, because half an LSB8 is a
+10-bit threshold. The bench sets RES for the next conversion either in trial 5 or in the cycle just
+before it is read, and in every fourth conversion it first flips RES in trial 2, which the search
+must ignore. Power-down is asserted in trial 3 at 10 bits, in trial 8 (the half plate at ground),
+in trial 5 in 8-bit mode and with EOC high, and the wakes alternate between the two modes.
+
+A run on this revision gave 1,359 conversions, 283 of them in 8-bit mode, 301,594 checks, all 1,024
+codes at 10 bits and all 256 in 8-bit mode, and 0 failures (``failures``). The reset test, with
+RES unknown too, gave 0 unknown bits in nine samples of 34 bits (``reset_unknowns``).
+
+The planted bug ``tests/faults/y_plate_sense.patch`` drives the Y plates with DAC2's sense, which
+is the sign that finding E1 of the design review corrected. Applied to a copy, it gave 64,187 failures
+at 10 bits, with 257 of the 1,024 codes right, and no failure at 8 bits. The 8-bit bug
+``tests/faults/decode_bit_index.patch`` now patches the 8-bit branch and still gives 7,203 failures
+at 8 bits.
+
+Flow at 10 bits
+~~~~~~~~~~~~~~~
+
+``make flow`` also runs ``flow/run.sh build/flow10 flow/config10.mk``. The configuration reads the
+asar8 one and changes the top to ``flow/sar_logic10.sv``, which holds ``sar_logic`` at WIDTH 10 under
+the name ``sar_logic10``, so that the routed cell and its GDS carry that name. Its pins
+(``flow/pins10.tcl``) follow asar8's sides: DAC2's drives low on the left, the Y plates' drives low
+on the right beside reset_ref, since lsb_array sits beside the reference array, latch and comp at
+the top, and ``res`` at the bottom with the other macro pins. ``res`` takes PD's timing in the SDC,
+since the microcontroller sets it from the same falling-edge register. The clock tree is built
+without a dummy load cell (``doc/failures/clock_dummy_load.rst``).
+
+Figures of ``python3 flow/figures.py --work build/flow10`` on this revision's routed block, routed
+netlist with its SPEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Flip-flops
+     - 26
+     - 26
+   * - Violations after detailed routing
+     - 0
+     -
+   * - Worst setup slack
+     - 42.698 ns, layer[0] to ref_on[7]
+     - 47.928 ns, the same path
+   * - Worst hold slack
+     - 0.670 ns, clk to latch
+     - 0.251 ns, clk to latch
+   * - Worst hold slack from comp
+     - 1.298 ns, to data[0]
+     - 1.713 ns, to data[0]
+
+The routed block holds 249 cells, 46 of them tap cells (296 fill cells aside), 2,052 um2 of cells on
+a 63.5 x 63.5 um die (61 % of its core). The flow took 108 s of wall time here.
+
+``flow/gates.sh 10`` runs the gate-level check on ``build/flow10``: 31,605 half cycles, 15,802 of them
+with the clock low, 0 mismatches (``mismatches``).
+
+``make`` types the routed netlist out as ``spice/sar_logic10.spice`` (subcircuit ``sar_logic10``,
+203 cells, 26 flip-flops) with the ports ``clk pd comp res sample reset_ref ref[9:0] gnd[9:0] latch
+data[9:0] eoc vdd vss``. ``benches/sar_logic10_cosim.inc`` is the d_cosim view with the same
+subcircuit name and port order, running ``build/logic/sar_logic10.vvp``. A short ngspice run of this
+view with comp held high, by hand, gave 1023 with RES high and 1020 after RES fell, and the first EOC
+17 edges after PD's release. The same run of asar8's view, with its tied ``res``, gave 255 and the
+first EOC after 15 edges. No transistor bench was run at 10 bits.
