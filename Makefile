@@ -27,7 +27,7 @@ build/gds/%.gds: layout/%.py layout/shapes.py
 	$(PYTHON) layout/$*.py --output $@
 
 # Assemble the macro from the drawn leaves and the routed logic
-build/gds/asar8.gds: $(foreach cell,$(filter-out asar8,$(LAYOUT_CELLS)),build/gds/$(cell).gds) $(LOGIC_ROUTED)/6_final.v
+build/gds/asar8.gds: $(foreach cell,core bias dac_array sample_switch,build/gds/$(cell).gds) $(LOGIC_ROUTED)/6_final.v
 
 # Write the macro's LEF abstract with Magic
 .PHONY: lef

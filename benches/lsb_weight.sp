@@ -75,5 +75,10 @@ if abs(quarter_weight - 0.25) > step_error
   let step_error = abs(quarter_weight - 0.25)
 end
 print y_rest_lsb unit_lsb half_lsb quarter_lsb half_weight quarter_weight step_error
+
+* Give the steps under the names of the 10-bit model's parameters
+let lsb1_weight_lsb = half_lsb
+let lsb0_weight_lsb = quarter_lsb
+print lsb1_weight_lsb lsb0_weight_lsb
 .endc
 .end

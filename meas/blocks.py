@@ -11,6 +11,12 @@ from pathlib import Path
 
 DECK_FOLDER = Path(__file__).resolve().parent.parent / "benches" / "blocks"
 
+# Decks that are also a leaf's own bench, kept beside the other benches
+SHARED_DECKS = {"lsb_weight": DECK_FOLDER.parent / "lsb_weight.sp"}
+
+# Lines added to a deck at 10 bits
+EXTRA_LINES_10 = {"arrays": ("xlsb y vdd vdd 0 0 sample vref vdd 0 lsb_array",)}
+
 WEIGHT_NAMES = tuple(f"weight{bit}_lsb" for bit in range(7, -1, -1))
 PEDESTAL_NAMES = tuple(f"pedestal_0v{tenths}_mv" for tenths in range(9))
 
@@ -21,10 +27,12 @@ DECK_FIGURES = {
     "noise": ("noise_mv",),
 }
 
-# At 10 bits Y carries the lsb_array, so its rest level comes from the deck that holds it
+# At 10 bits the arrays deck runs with the lsb_array on Y, its plates at rest, so that Y
+# and the pedestal are taken together as in the converter; the lsb_array's own bench gives
+# its two steps
 DECK_FIGURES_10 = {
-    "arrays": WEIGHT_NAMES + PEDESTAL_NAMES,
-    "lsb": ("y_lsb", "lsb1_weight_lsb", "lsb0_weight_lsb"),
+    "arrays": DECK_FIGURES["arrays"],
+    "lsb_weight": ("lsb1_weight_lsb", "lsb0_weight_lsb"),
     "comparator": DECK_FIGURES["comparator"],
     "noise": DECK_FIGURES["noise"],
 }
@@ -80,13 +88,13 @@ def read_environment(environ):
     return conditions
 
 
-def write_deck(source, folder, header, netlist):
-    """Copy a deck into the run folder with the header and netlist included after its title."""
+def write_deck(source, folder, header, netlist, extra=()):
+    """Copy a deck into the run folder with the header, the netlist and any extra lines after its title."""
     lines = Path(source).read_text().splitlines(keepends=True)
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
         raise BlockError(f"{source} has no title line")
     target = Path(folder) / Path(source).name
-    includes = [f".include {header}\n", f".include {netlist}\n"]
+    includes = [f".include {header}\n", f".include {netlist}\n"] + [f"{line}\n" for line in extra]
     target.write_text("".join(lines[:1] + includes + lines[1:]))
     return target
 
@@ -167,16 +175,17 @@ def format_parameters(parameters, conditions, names=PARAMETER_NAMES, product="as
     return "".join(lines)
 
 
-def measure(conditions, deck_folder=DECK_FOLDER, decks=DECK_FIGURES):
-    """Run every block deck and return the model parameters."""
+def measure(conditions, deck_folder=DECK_FOLDER, decks=DECK_FIGURES, extra=None):
+    """Run every block deck, with any extra lines for it, and return the model parameters."""
     folder = Path(conditions["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     parameters = {"vref_v": float(conditions["SIGNOFF_VREF"])}
     for deck_name, names in decks.items():
-        source = Path(deck_folder) / f"{deck_name}.sp"
+        source = SHARED_DECKS.get(deck_name) or Path(deck_folder) / f"{deck_name}.sp"
         if not source.is_file():
             raise BlockError(f"deck {source} does not exist")
-        deck = write_deck(source, folder, conditions["SIGNOFF_HEADER"], conditions["SIGNOFF_NETLIST"])
+        deck = write_deck(source, folder, conditions["SIGNOFF_HEADER"], conditions["SIGNOFF_NETLIST"],
+                          (extra or {}).get(deck_name, ()))
         output = run_deck(deck)
         check_output(deck.name, output)
         parameters.update(parse_figures(deck.name, output, names))
@@ -189,10 +198,11 @@ def main(argv=None):
     parser.add_argument("--width", type=int, choices=(8, 10), default=8, help="resolution of the converter modelled")
     arguments = parser.parse_args(argv)
     decks = DECK_FIGURES_10 if arguments.width == 10 else DECK_FIGURES
+    extra = EXTRA_LINES_10 if arguments.width == 10 else None
     names = parameter_names(decks)
     try:
         conditions = read_environment(os.environ)
-        parameters = measure(conditions, decks=decks)
+        parameters = measure(conditions, decks=decks, extra=extra)
         output = Path(arguments.output or Path(conditions["SIGNOFF_DIR"]) / "model_parameters.txt")
         output.write_text(format_parameters(parameters, conditions, names, f"asar{arguments.width}"))
     except (BlockError, OSError) as error:
