@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Capacitor sides, in um; lvs holds them to the netlist
 HALF = 4.62
 QUARTER = 3.21
-TRIM = 5.78
+TRIM = 4.62
 
 
 # The mesh and the skirts of the array's unit, scaled by each side against the unit's:

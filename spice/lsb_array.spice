@@ -25,6 +25,9 @@ xtrim_down trim trim_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168
 * against the array unit of 6.6 um (91.1 fF)
 xhalf top plate1 sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62 $ 45.51 fF, with 1.76 fF of wiring half the unit's step at tt
 xquarter top plate0 sky130_fd_pr__cap_mim_m3_1 w=3.21 l=3.21 $ 22.58 fF, with 1.07 fF of wiring a quarter of it
-xtrim top trim sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78 $ 70.33 fF and 2.35 fF of wiring, within 0.1 fF of the leaf's 72.76 fF load on Y at tt
+* The trim is drawn as the half plate, 25 fF short of the leaf's 72.8 fF load on Y at tt, so Y rests
+* 0.14 LSB8 (0.44 mV) below DAC1's own level. That takes out most of the converter's fixed error
+* (doc/failures/y_rest_trim.rst).
+xtrim top trim sky130_fd_pr__cap_mim_m3_1 w=4.62 l=4.62 $ 45.51 fF and 1.76 fF of wiring
 
 .ends lsb_array
