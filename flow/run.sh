@@ -27,7 +27,8 @@ echo "flow: $design on sky130hd into $work, from $config"
 for folder in logs objects reports results; do
   rm -rf "${work:?}/$folder/sky130hd/$design"
 done
+# The stock flow's own targets race under a parallel make, so the job server of a parent make is not passed on
 start=$(date +%s)
-TMPDIR=/tmp make -C "$FLOW_HOME" --no-print-directory \
+TMPDIR=/tmp env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 finish
 echo "flow: done in $(( $(date +%s) - start )) s"
