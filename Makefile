@@ -55,7 +55,7 @@ doc/logic_layout.png: $(LOGIC_ROUTED)/6_final.v scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py --gds $(LOGIC_ROUTED)/6_final.gds --output $@ --width 480 --no-text
 
 # Remake the datasheet's plots from nominal runs at tt: the converter on transistors,
-# the model's ramp and tone
+# the model's ramp and tone, then asar10's ramp and tone at 10 bits
 PLOT_RUNS := build/plots
 
 datasheet-plots: all
@@ -64,11 +64,18 @@ datasheet-plots: all
 	signoff sim signoff/asar8.toml digitize --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/digitize
 	$(PYTHON) scripts/plot_datasheet.py \
 		--convert $(PLOT_RUNS)/convert/spec/convert/tt/convert.txt \
-		--convert-run "convert at tt, extracted, wiring between blocks estimated" \
+		--convert-run "convert at tt, extracted, wiring between blocks from the macro's extraction" \
 		--ramp $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_inputs.txt $(PLOT_RUNS)/ramp/spec/ramp/tt/ramp_codes.txt \
 		--ramp-run "ramp at tt, model from extracted block runs, no mismatch" \
 		--tone $(PLOT_RUNS)/digitize/spec/digitize/tt/tone_codes.txt --cycles 205 \
 		--tone-run "digitize at tt, model from extracted block runs, no mismatch"
+	signoff sim signoff/asar10.toml ramp10 --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/ramp10
+	signoff sim signoff/asar10.toml digitize10 --corner tt --samples 0 -j 1 --out $(PLOT_RUNS)/digitize10
+	$(PYTHON) scripts/plot_datasheet.py --bits 10 --sample-rate 166666.667 \
+		--ramp $(PLOT_RUNS)/ramp10/spec/ramp10/tt/ramp_inputs.txt $(PLOT_RUNS)/ramp10/spec/ramp10/tt/ramp_codes.txt \
+		--ramp-run "ramp10 at tt, asar10 model from extracted block runs, no mismatch" \
+		--tone $(PLOT_RUNS)/digitize10/spec/digitize10/tt/tone_codes.txt --cycles 205 \
+		--tone-run "digitize10 at tt, asar10 model from extracted block runs, no mismatch"
 
 # Rebuild the sizing tables from ngspice sweeps
 tables:
