@@ -1,5 +1,5 @@
-asar8 datasheet
-===============
+asar8 and asar10 datasheet
+==========================
 
 asar8 is an 8-bit successive-approximation ADC hard macro for SKY130 (sky130A, sky130_fd_pr and
 sky130_fd_sc_hd). It converts a single-ended input from 0 to VREF at 200 kS/s from a 2 MHz clock,
@@ -14,6 +14,10 @@ takes its current from the IBIAS pin. The control logic is a shift register, a 3
 sample flag decoded into the plate drives, with an 8-bit output register: 19 flip-flops and 101
 logic cells of sky130_fd_sc_hd, placed and routed with the kit's OpenROAD flow. The macro is
 359.9 x 209.1 um (0.0753 mm2), with its pins on met2 and met5 at its bottom and top edges.
+
+asar10, its 10-bit variant with a resolution pin, converts 10 bits in 12 cycles or 8 in 10 on the
+same leaves with one more on Y. Its own section, near the end, gives what differs; everything else
+below is asar8's.
 
 Pins
 ----
@@ -220,8 +224,9 @@ DAC1. Y stays at ground while the converter tracks and rests at VREF/2 from the 
 while the binary search moves Z towards it. The latch fires in the low half of CLK in each trial
 cycle. Its clock passes through four kit delay cells, so that ``comp`` holds past the rising edge
 that captures it. The input of 537.790 mV
-lies 0.29 mV above the threshold of code 172. At the bit 2 decision Z - Y is +0.25 mV, below the
-comparator's systematic offset at tt (+0.28 mV), so that decision goes low and gives 171.
+lies 0.29 mV above the threshold of code 172. At the bit 2 decision Z - Y is -0.22 mV, below the
+comparator's systematic offset at tt (+0.28 mV), so that decision goes low and gives 171, within
+the row's one code.
 
 .. figure:: conversion.png
 
@@ -284,7 +289,7 @@ extracts it, the logic's cells and routing and every wire between the blocks inc
      - Limit
      - Bench, run and view
    * - Code error on the six held inputs (537.790, 799.560, 617.310, 374.780, 143.500, 1.120 mV)
-     - 0
+     - 1
      - 1
      - 1
      - codes
@@ -306,7 +311,7 @@ extracts it, the logic's cells and routing and every wire between the blocks inc
      - wake, sign-off, extracted
    * - Gain error, array and sampling pedestal together
      - -0.100
-     - +0.011
+     - +0.010
      - +0.095
      - %
      - 0.2 (budget)
@@ -369,7 +374,7 @@ extracts it, the logic's cells and routing and every wire between the blocks inc
      - run, block, extracted, logic as kit cells
    * - VREF current after the plates settle
      -
-     - 0.055
+     - 0.054
      -
      - nA
      - at most 10
@@ -423,7 +428,7 @@ parasitics, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty
    * - SNDR of a tone near fs/20 (10.0 kHz, -0.5 dBFS), slow_cold at -40 C and at 125 C
      - at least 44 dB
      - model, digitize
-     - 49.12 dB worst of 16 runs
+     - 49.11 dB worst of 16 runs
    * - SNDR of the same tone, tt
      - 47 dB (stretch)
      - model, digitize
@@ -431,7 +436,7 @@ parasitics, at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty
    * - Largest DNL magnitude from a ramp, tt, slow_cold and fast_hot
      - at most 0.5 LSB
      - model, ramp
-     - 0.131, 0.132, 0.147 LSB
+     - 0.099, 0.099, 0.133 LSB
    * - Largest code difference between the model and the transistors, six held inputs, every corner
      - at most 1 code
      - model and extracted, agree
@@ -484,10 +489,12 @@ safely as long as its clock arrives no more than 0.59 ns, less its own hold time
 macro's pin.
 
 The transfer and its DNL below are from one nominal ramp at tt, and the spectrum from one nominal
-tone at tt (``make datasheet-plots``). The largest DNL of any ramp run is 0.147 LSB (fast_hot,
-sample 3). In 14 of the 25 ramp runs it falls on code 128, whose width is the MSB's carry step. In the
-nominal ramp that code is 0.082 LSB narrow, close to what the block runs' weights give: 127.97 LSB for
-the MSB against 127.08 LSB for the lower bits together.
+tone at tt (``make datasheet-plots``). The largest DNL of any ramp run is 0.133 LSB (fast_hot,
+sample 5, code 237). The drawn array's mid-scale step lies within 0.004 LSB of the lower bits' sum
+plus one at every corner, so no code stands out: the largest DNL of the 25 ramp runs falls on 25
+different codes, code 128 among them once. In the nominal ramp codes 127 and 128 have a DNL of
++0.082 and -0.033 LSB, where the histogram resolves 1/61 LSB and the comparator's noise (0.145 mV
+rms at tt) spreads each transition.
 
 .. figure:: ramp.png
 
@@ -700,6 +707,231 @@ The leaves cover about 50,600 um2 of the macro's 75,255 um2. The plots come from
    The control logic as routed by the kit's OpenROAD flow, 48 x 48 um (from ``make flow``'s
    6_final.gds).
 
+asar10, the 10-bit variant
+--------------------------
+
+asar10 is the same converter with a 10-bit logic and one more drawn leaf. It converts 10 bits in
+12 cycles (166.7 kS/s at 2 MHz) with LSB10 = VREF / 1024, 0.78125 mV at 800 mV, so the code is
+floor(VIN / LSB10), or, with RES low, 8 bits in 10 cycles (200 kS/s) as asar8 does. It is built
+and signed off as a converter on the extracted leaves (``spice/asar10.spice``,
+``signoff run signoff/asar10.toml``), with asar8's extracted wiring between the blocks as loads. Its
+assembled macro, with the lsb_array's own wiring, its outline and its LEF, is not built yet, so no
+pin positions or area are given here.
+
+Pins of asar10
+~~~~~~~~~~~~~~
+
+asar10 has every pin of asar8 with the same domain and use, except that the code has ten bits, and
+one more input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Name
+     - Direction
+     - Domain
+     - Description
+   * - RES
+     - input
+     - VDD
+     - Resolution. High: 10 bits in 12 cycles. Low: 8 bits in 10 cycles. The logic reads it at the
+       rising CLK edge that ends the sample phase, so a change takes effect at the next conversion
+       and never during a search. Drive it like PD, from a register that changes after a falling
+       CLK edge.
+   * - DATA9..DATA0
+     - output
+     - VDD
+     - Code, MSB in DATA9. In 8-bit mode the code stands left-aligned on DATA9..DATA2 with DATA1 and
+       DATA0 low, so both modes read on one scale. It changes as EOC rises, holds for a whole
+       conversion and reads 0 in power-down.
+
+Timing of asar10
+~~~~~~~~~~~~~~~~
+
+The sample phase, the trial cycles of DAC2's eight bits and EOC keep asar8's timing. At 10 bits two
+more trial cycles follow the eighth: the ninth trial drops the lsb_array's half plate on Y to ground
+and the tenth its quarter plate, each decided at the next rising edge, and a decision of 1 puts the
+plate back at VREF. In 8-bit mode both plates stay at VREF and the code loads after the eighth trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 bits, RES high
+     - 8 bits, RES low
+   * - Cycles a conversion
+     - 12
+     - 10
+   * - Sample rate at 2 MHz
+     - 166.7 kS/s
+     - 200 kS/s
+   * - Cycles of tracking
+     - 2
+     - 2
+   * - Rising CLK edge after PD release that brings the first valid code
+     - 17th
+     - 15th
+   * - Hold on Z from the sampling edge to the last decision
+     - 4.75 us
+     - 3.75 us
+
+The wake bench gives 17 cycles at every corner at 10 bits (wake10, sign-off). The 15 edges in 8-bit
+mode come from the logic bench (RTL), not from a transistor run.
+
+Characteristics of asar10
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is from ``signoff run signoff/asar10.toml`` of the revision in the README's results
+table for asar10, which ended SIGNOFF PASS, in the views of asar8's table, except the ramp's
+figures at slow_cold and fast_hot (``signoff sim signoff/asar10.toml ramp10 --corner
+slow_cold,fast_hot`` of the same revision) and the lsb_array's steps (``signoff run
+signoff/lsb_array.toml``). LSB means LSB10 unless it says LSB8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 9 8 7 10 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Bench and view
+   * - Code error on the six held inputs at 10 bits (688, 1023, 790, 479, 183, 1)
+     - 0
+     - 1
+     - 1
+     - codes
+     - at most 1
+     - convert10, extracted
+   * - Code error on the six held inputs in 8-bit mode, tt
+     -
+     - 1
+     -
+     - codes
+     - at most 1
+     - convert8_mode, extracted
+   * - Rising CLK edges from PD release to the first valid 10-bit code
+     - 17
+     - 17
+     - 17
+     - cycles
+     - at most 24
+     - wake10, extracted
+   * - Power from VDD and VREF, one 10-bit conversion after the first code
+     -
+     - 32.99
+     -
+     - uW
+     - at most 120
+     - run10, extracted, logic as kit cells
+   * - Power from VREF, the same
+     -
+     - 3.37
+     -
+     - uW
+     -
+     - run10, extracted, logic as kit cells
+   * - Current in power-down, CLK running, fast_hot
+     -
+     -
+     - 3.21
+     - uA
+     - at most 25
+     - sleep10, extracted, logic as kit cells
+   * - SNDR of a tone of 8.34 kHz at -0.5 dBFS, slow_cold at -40 and 125 C, 8 samples each
+     - 58.63
+     -
+     - 60.31
+     - dB
+     - at least 56
+     - digitize10, model
+   * - SNDR of the same tone, tt, 8 samples
+     - 59.64
+     -
+     - 60.01
+     - dB
+     - 58.9 (stretch)
+     - digitize10, model
+   * - Largest DNL magnitude, ramp of 32,768 samples, 8 samples at each corner
+     - 0.246
+     -
+     - 0.379
+     - LSB
+     - at most 0.5
+     - ramp10, model
+   * - Largest INL magnitude, the same ramps
+     - 0.256
+     -
+     - 0.418
+     - LSB
+     - at most 1
+     - ramp10, model
+   * - Largest code difference, model against transistors, six held inputs
+     - 0
+     - 0
+     - 1
+     - codes
+     - at most 1
+     - agree10, model and extracted
+   * - Half and quarter steps of Y, as a fraction of the DAC2 unit step
+     - 0.4948, 0.2440
+     - 0.5002, 0.2503
+     - 0.5055, 0.2567
+     -
+     - within 0.015 of 1/2 and 1/4
+     - lsb_weight, leaf sign-off, extracted
+
+Min and max of the SNDR, DNL and INL rows are the lowest and highest of the samples; typ is left
+blank where a row has no nominal run. The gain spread of array and pedestal, which asar10 shares with
+asar8, is +0.010, -0.100 and +0.095 % at tt, slow_cold and fast_hot, about 1 LSB10 either way at full
+scale. Together with the comparator's offset and Y's rest level it moves the thresholds near the
+six held inputs by -0.31 to +0.79 mV, so that at tt and slow_cold the three largest inputs read one
+code low; the README's margins for asar10 list each input against its code window.
+
+An ideal 10-bit quantiser gives 61.5 dB on the tone of these rows. The model's SNDR of 58.6 to
+60.3 dB is set by quantisation and the comparator's noise estimate (0.119 to 0.172 mV rms, 0.15 to
+0.22 LSB), which the model adds to every decision; ngspice's transient is noiseless, so no
+transistor run shows it. The same noise spreads each code's edges in the ramp, where a histogram of
+about 30 samples a code resolves 1/30 LSB: with the noise set to 0 the nominal model ramps give a
+largest DNL of 0.082, 0.115 and 0.083 LSB and a largest INL of 0.17, 0.22 and 0.22 LSB at tt,
+slow_cold and fast_hot (run once by hand on the parameter files of the agree10 block runs). The
+six held inputs on the transistors, against the line through 1.120 and 799.560 mV, lie within 0.12,
+0.12 and 0.16 LSB of it.
+
+The kit's capacitor mismatch (0.47 %·um) is drawn in the model's samples. At the 2.8 %·um of the
+kit's older model files each unit would scatter by 0.41 % and the MSB carry step by 0.26 LSB10
+(sigma), about half the DNL limit; that figure is computed and was not simulated.
+
+.. figure:: ramp10.png
+
+   Transfer, DNL and INL of a ramp of 32,768 samples from -20 mV to 820 mV at 10 bits, asar10's
+   model at tt with no mismatch, parameters from extracted block runs (``make datasheet-plots``).
+
+.. figure:: spectrum10.png
+
+   Spectrum of a tone of 205 cycles in 4,096 samples (8.34 kHz at 166.7 kS/s), -0.5 dBFS, asar10's
+   model at tt with no mismatch, parameters from extracted block runs (``make datasheet-plots``).
+
+The lsb_array
+~~~~~~~~~~~~~
+
+.. figure:: lsb_array_layout.png
+
+   The lsb_array, 28.10 x 25.87 um (727 um2): from the left, the trim (4.62 um), the half plate
+   (4.62 um) and the quarter plate (3.21 um) of cap_mim_m3_1, each with the array unit's mesh and
+   skirts scaled to its side, and below each its driver, a minimum lvt PMOS to VREF and a minimum
+   NMOS to ground driven by kit cells. The top plate leaves in met4 at the right edge.
+   ``signoff run signoff/lsb_array.toml`` signs it off with DAC1, the core and the dummy switch on Y.
+
+Y's rest level is DAC1's MSB share of VREF over the whole capacitance on Y. The lsb_array adds its
+plates at VREF and its trim, which steps from ground to VREF as sampling ends. The trim is drawn as
+the half plate, 25 fF short of the leaf's own 72.8 fF on Y at tt, so that Y rests 0.14 LSB8
+(0.44 mV) lower than DAC1 alone would put it; that takes out most of the fixed error of the core's
+offset and the pedestal. Every capacitor on Y is MIM, so the trim tracks the arrays over the corners.
+
 What is not verified
 --------------------
 
@@ -727,3 +959,8 @@ What is not verified
   ``doc/crossings.rst``.
 - Systematic gradients across the array are not simulated, since the kit's models carry none. This
   is why the bit groups are laid out as rows symmetric about the array's centre.
+- asar10 is judged as a converter on the extracted leaves with asar8's wiring between the blocks as
+  loads. Its assembled macro is not built, so the lsb_array's wiring to Y and to the logic, the
+  routed 10-bit logic's parasitics in the converter and an LVS of the whole asar10 are not yet
+  checked. The 8-bit mode runs on transistors at tt alone (convert8_mode); its wake of 15 edges comes
+  from the logic bench.

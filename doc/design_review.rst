@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and a second reading of the plan added one case (H1). The first cut was then read as netlists and as waveforms, which added C1 to C4. The plan for the drawn converter and the 10-bit variant was reviewed in turn (D1 to D5), and the drawn core and the model were read again (C5). The table keeps each fault in the project's own words, the fix taken and the bench that shows it. Every figure below comes from the run named beside it, with every analog leaf (core, both arrays, the switch and its dummy, the bias) and every kit cell extracted from its layout, unless it says schematic. The ``signoff run`` figures are from one ``signoff run signoff/asar8.toml`` of this revision, and those of a leaf's own configuration from ``signoff run signoff/CELL.toml``; the ``make crossings`` figures are in ``doc/crossings.rst``. The logic rows come from the ``logic``, ``gates`` and ``flow`` benches of the same run (``doc/logic.rst``).
+The plan was reviewed against the specification before any circuit was drawn, and a second reading of the plan added one case (H1). The first cut was then read as netlists and as waveforms, which added C1 to C4. The plan for the drawn converter and the 10-bit variant was reviewed in turn (D1 to D5), and the drawn core and the model were read again (C5). The drawn leaves and the plan for the 10-bit variant, asar10, were then read against the layouts, their extraction and the logic as built (E1 to E6). The table keeps each fault in the project's own words, the fix taken and the bench that shows it. Every figure below comes from the run named beside it, with every analog leaf (core, both arrays, the switch and its dummy, the bias) and every kit cell extracted from its layout, unless it says schematic. The ``signoff run`` figures are from one ``signoff run signoff/asar8.toml`` of this revision, and those of a leaf's own configuration from ``signoff run signoff/CELL.toml``; the ``make crossings`` figures are in ``doc/crossings.rst``. The logic rows come from the ``logic``, ``gates`` and ``flow`` benches of the same run (``doc/logic.rst``). The asar10 figures are from one ``signoff run signoff/asar10.toml`` of this revision, on the same extracted leaves with the lsb_array on Y.
 
 .. list-table::
    :header-rows: 1
@@ -86,17 +86,17 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - minor
      - The MSB group's weight differs from 128 g by a fraction of an LSB at the extremes, a systematic DNL at mid-scale.
      - The model is to take every group's weight from the block run; the ramp and the datasheet show it.
-     - ``dac_weight`` on the drawn array (``make crossings``): MSB group 128.02 LSB at tt, 128.20 at slow_cold and 127.85 at fast_hot. That bench swings Z from VREF/2 to ground, where the top plate's load is larger. The model's ``arrays`` block run takes the MSB as the carry step from 8'h80 to 8'h7F with Z within 1 LSB of Y, which sets the width of code 128 in the converter: 0.11, 0.09 and 0.12 LSB below the lower bits' sum plus one at tt, slow_cold and fast_hot in the nominal ``agree`` runs, a mid-scale DNL of about -0.1 LSB that the drawn array brought (within 0.01 LSB with the schematic arrays). ``ramp`` (``signoff run``): largest DNL 0.131 to 0.147 LSB over the corners with mismatch, 0.098 LSB without (``doc/model.rst``, datasheet DNL plot).
+     - ``dac_weight`` on the drawn array (``make crossings``): MSB group 128.07 LSB at tt, 128.25 at slow_cold and 127.92 at fast_hot. That bench swings Z from VREF/2 to ground, where the top plate's load is larger. The model's ``arrays`` block run takes the MSB as the carry step from 8'h80 to 8'h7F with Z within 1 LSB of Y, which sets the width of code 128 in the converter. The first drawn array left it 0.11, 0.09 and 0.12 LSB below the lower bits' sum plus one at tt, slow_cold and fast_hot, a mid-scale DNL of about -0.1 LSB (within 0.01 LSB with the schematic arrays); the redrawn array of E6 brings it to +0.003 LSB at every corner. ``ramp`` (``signoff run``): largest DNL 0.099 to 0.133 LSB over the corners with mismatch, 0.099 LSB without, on 25 different codes in 25 runs (``doc/model.rst``, datasheet DNL plot).
    * - D1
      - serious
      - A termination drawn as C/2 + C/4 + C/4 of the unit for a later 10-bit variant adds at least 41 fF to the top plate, which takes the gain error to about 0.31 % at tt and 0.40 % at fast_hot.
-     - DAC2 keeps one termination capacitor, drawn at C_u - C_p from the drawn array's own C_p with the extracted core and switch as load (``scripts/gen_dac_array.py``), less 14.3 fF so that the gain error of array and pedestal is centred over the corners. The 10-bit LSBs are planned on a small array of their own on Y.
-     - ``dac_weight`` and ``switch_leak`` on the drawn array, switch and core (``make crossings``): C_p 73.7 fF on a 91.1 fF unit at tt, 63.8 on 104.5 fF at slow_cold and 70.6 on 78.8 fF at fast_hot, at most 71.4 fF at the crossings, where the unit is 78.8 fF or more, with the macro's drawn wire of 2.62 fF on Z. Gain error of array and pedestal +0.011 % at tt, -0.100 % at slow_cold and +0.095 % at fast_hot, and -0.045 to +0.087 % at the four crossings (budget 0.2 %); it was 0.000 to +0.195 % with the schematic arrays. ``convert`` at every corner (``signoff run``) and crossing (``make crossings``): every code within one.
+     - DAC2 keeps one termination capacitor, drawn at C_u - C_p from the drawn array's own C_p with the extracted core and switch as load (``scripts/gen_dac_array.py``), less 14.3 fF so that the gain error of array and pedestal is centred over the corners. The 10-bit LSBs sit on a small array of their own on Y, the lsb_array (E1, E4).
+     - ``dac_weight`` and ``switch_leak`` on the drawn array, switch and core (``make crossings``): C_p 73.5 fF on a 91.1 fF unit at tt, 63.6 on 104.5 fF at slow_cold and 70.5 on 78.8 fF at fast_hot, at most 71.3 fF at the crossings, where the unit is 78.8 fF or more, with the macro's drawn wire of 2.62 fF on Z. Gain error of array and pedestal +0.010 % at tt, -0.100 % at slow_cold and +0.095 % at fast_hot, and -0.045 to +0.087 % at the four crossings (budget 0.2 %); it was 0.000 to +0.195 % with the schematic arrays. ``convert`` at every corner (``signoff run``) and crossing (``make crossings``): every code within one.
    * - D2
      - serious
      - The 10-bit variant would inherit 8-bit budgets that allow about four 10-bit codes of error, and the design carries a fixed error near 0.9 mV (1.1 10-bit LSB) from Y against DAC2's mid-scale step, the core's offset and the pedestal.
      - A 10-bit budget table in the plan: gain at most 0.05 %, fixed error at most 0.4 mV with the Y level trimmed in DAC1, INL at most 0.25 LSB, held charge at most 0.1 LSB at fast_hot, noise at most 0.25 mV rms.
-     - Open: the 10-bit variant is not built yet and stands in ``signoff/pending`` (``asar10``). Its convert at every corner and its budget benches at 10-bit resolution are to cover this case.
+     - ``convert10`` at every corner (``signoff run signoff/asar10.toml``): every code within one, on the drawn leaves. The 10-bit budgets, each at its worst corner, are in the README's margins for asar10. The gain budget of 0.05 % was replaced by the measured spread, centred (E2), and the Y level is set by a trim in the lsb_array rather than in DAC1 (E1, ``doc/failures/y_rest_trim.rst``). Fixed error at VIN near 0, core offset and Y's level and the pedestal together: -0.03, -0.31 and +0.31 mV at tt, slow_cold and fast_hot (budget 0.4 mV), from the residual of 1.120 mV in ``convert10`` and the core's offset in the ``agree10`` block runs.
    * - D3
      - serious
      - Judging the assembled macro with convert and wake at three corners and the logic as kit cells would cost about 50 CPU-minutes more, before the drawn arrays' parasitics slow every bench.
@@ -117,3 +117,34 @@ The plan was reviewed against the specification before any circuit was drawn, an
      - The model's mismatch sample k is not the transistor converter's sample k: ngspice draws each device's mismatch in the order of its own deck, so the same seed gives the block decks and the converter's decks different draws.
      - ``doc/model.rst``, the datasheet and the README say that a model sample draws each block anew, so its samples share the kit's statistics and are not copies of a transistor sample. ``agree`` stays a nominal row.
      - At tt and seed 1 the comparator block run of the model gives an offset of -1.48 mV where ``match`` gives -0.88 mV (the first sample of ``signoff sim signoff/asar8.toml digitize --corner tt --samples 2`` and of ``signoff sim signoff/asar8.toml match --corner tt --samples 2``). The ramp and digitize rows judge the model's own samples.
+
+   * - E1
+     - serious
+     - The plan had the two extra LSBs of asar10 raise Y. After the eighth decision DAC2 holds the decided bits inverted (B2 = 255 - c), so Z - Y = VIN - (c + 1) LSB8 lies between -1 and 0 LSB8, and raising Y would test VIN above (c + 1.5) LSB8, which is never true: both extra bits would read 0, and 799.560 mV would give 1020 and 1.120 mV 0.
+     - The lsb_array's two plates rest at VREF from before Y is released. The ninth and tenth trials each drop a plate to ground, lowering Y by a half and then a quarter LSB8; a 1 puts the plate back and a 0 leaves it down (``rtl/sar_logic.sv``, ``spice/lsb_array.spice``). The model steps Y with the same sign.
+     - ``convert10`` at every corner (``signoff run signoff/asar10.toml``): 687, 1022, 789, 479, 183 and 1 at tt and slow_cold, and 688, 1023, 790, 479, 183 and 1 at fast_hot, against 688, 1023, 790, 479, 183 and 1; 1.120 mV reads 1 at every corner and 799.560 mV reads 1022 or 1023, so both trials on Y decide both ways. ``logic10`` (same run): 0 failed checks of 301,594 in both modes. The planted fault ``y_plate_sense`` (``tests/faults/y_plate_sense.patch``), which leaves a plate down after a 1, gives 64,187 failed checks in ``logic10_bench``.
+   * - E2
+     - serious
+     - A 10-bit gain budget of 0.05 % cannot be met by a termination trim: the gain terms of array and pedestal move with the corner (the MIM unit from 78.8 to 104.5 fF while C_p stays between 64 and 74 fF), and a trim moves every corner together.
+     - The gain is budgeted as the measured spread, centred, and the fixed error so that the threshold shift stays inside each held input's window. One attempt to narrow the spread at its source, a smaller sampling switch, was run and recorded (``doc/gain_spread.rst``) and not taken, since it trades tracking margin for 0.025 % of spread.
+     - ``dac_weight`` and ``switch_leak`` at the signoff corners (``make crossings``): +0.010, -0.100 and +0.095 % at tt, slow_cold and fast_hot, a spread of 0.195 %, centred at -0.003 % within +-0.098 % (1.0 LSB10 at full scale). The attempt gave 0.170 % and raised the tracking error at slow_cold from 0.033 to 0.061 LSB8. On the transistor converter the threshold shift over the six held inputs (``convert10`` residuals and the core's offset) rises by 0.068 % and 0.138 % of the input at tt and slow_cold and falls by 0.051 % at fast_hot. Each held input's window and shift are in the README's margins for asar10: at tt and slow_cold 537.790, 799.560 and 617.310 mV lie outside their windows and read one code low, within the row.
+   * - E3
+     - moderate
+     - A run bench over the wake-up and two 12-cycle conversions would take about 250 s of CPU time at 10 bits, over the 4 minutes of one run.
+     - ``run10`` averages the power over one conversion after the first code.
+     - ``run10`` at tt (``signoff run signoff/asar10.toml``): 32.99 uW over one conversion of 537.790 mV (at most 120 uW), code 687. CPU time 590 s at tt, over the plan's 4 minutes for one run; a copy with a truncation tolerance of 2 and a 50 ns step cap took 518 s, so the budget stays missed and the bench keeps asar8's settings (README, "CPU time").
+   * - E4
+     - moderate
+     - Each DAC2 unit carries about 2.8 fF of top-to-bottom wiring coupling on top of its MIM, and it is part of every DAC2 step. A half and a quarter unit drawn bare would come out about 3 % short, about 0.09 LSB10 of DNL at every fourth code.
+     - The lsb_array's half and quarter capacitors carry the array unit's mesh and skirts, scaled with their side, and their sides are set so that MIM and wiring make half and a quarter of the unit's step at tt (``doc/failures/lsb_wiring_share.rst``). The model takes both weights from a block run at the same corner (``benches/lsb_weight.sp``).
+     - ``lsb_steps`` of ``signoff/lsb_array.toml`` (``signoff run``), loaded by DAC1, the core and the dummy switch: the larger step error 0.0068 of a unit step at worst (slow_cold), against 0.015. Weights in the ``agree10`` block runs: 0.5002 and 0.2503 of a DAC2 unit at tt, 0.5055 and 0.2567 at slow_cold, 0.4948 and 0.2440 at fast_hot. ``ramp10`` (``signoff run signoff/asar10.toml`` at tt, ``signoff sim signoff/asar10.toml ramp10`` at slow_cold and fast_hot): largest DNL 0.344, 0.312 and 0.379 LSB10 over 8 samples at tt, slow_cold and fast_hot (limit 0.5), mostly the comparator's noise on a histogram of about 30 samples a code; with the noise set to 0 the nominal model gives 0.082 to 0.115 LSB10.
+   * - E5
+     - minor
+     - The held-charge budget said 0.4 nA for 0.1 LSB10, which is 0.12 LSB10 over 4.75 us on 20.2 pF.
+     - The leakage budget is 0.33 nA at fast_hot.
+     - ``switch_leak`` at fast_hot (``make crossings``): droop of 0.0078 LSB8 over 4.5 us with VIN at 0, 24 uV, which is 0.11 nA on 20.2 pF and 0.033 LSB10 over the 4.75 us of a 10-bit hold.
+   * - E6
+     - serious
+     - Each bit 7 unit of the drawn array carried 2.80 fF of top-to-bottom coupling against 2.87 to 2.97 fF for the others, so the mid-scale step (the carry from 8'h80 to 8'h7F) lay 0.09 to 0.12 LSB8 below the lower bits' sum plus one, 0.36 to 0.48 LSB10.
+     - The mesh rows run over their end units, and the mesh columns stop 1.55 um inside the outer edge over rows 0 and 15, the two bit 7 rows that also take the fence's coupling; the cut was set by extraction (``doc/failures/array_midscale_step.rst``). The termination was retrimmed to 1.05 um for the new C_p.
+     - The ``arrays`` block runs of ``agree10`` (``signoff run signoff/asar10.toml``): mid-scale step +0.0033, +0.0029 and +0.0023 LSB8 at tt, slow_cold and fast_hot (``midscale_step_lsb``, limit of the plan 0.03 LSB8). asar8's ``ramp_typical``: 0.099 LSB of DNL, no longer at code 128. Every row of ``signoff/asar8.toml`` met.

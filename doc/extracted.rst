@@ -100,9 +100,9 @@ configuration. The extracted figures at tt, slow_cold and fast_hot are those of 
    * - top-plate parasitic C_p (fF)
      - dac_weight
      - extracted
-     - 73.7
-     - 63.8
-     - 70.6
+     - 73.5
+     - 63.6
+     - 70.5
    * - gain error of the array (%)
      - dac_weight
      - schematic
@@ -114,7 +114,7 @@ configuration. The extracted figures at tt, slow_cold and fast_hot are those of 
      - extracted
      - -0.063
      - -0.139
-     - -0.030
+     - -0.031
    * - gain error from the pedestal (%)
      - switch_leak
      - schematic
@@ -130,15 +130,15 @@ configuration. The extracted figures at tt, slow_cold and fast_hot are those of 
    * - gain error, both terms (%)
      - both
      - extracted
-     - +0.011
+     - +0.010
      - -0.100
      - +0.095
    * - group weights w7 to w0 (LSB)
      - dac_weight
      - extracted
-     - 128.02, 64.084, 32.033, 16.009, 8.010, 4.007, 2.002, 1.000
-     - 128.20, 64.092, 32.035, 16.009, 8.005, 4.006, 2.002, 1.001
-     - 127.85, 64.121, 32.053, 16.024, 8.018, 4.007, 2.002, 1.000
+     - 128.07, 64.056, 32.019, 16.009, 8.003, 4.003, 2.001, 0.999
+     - 128.25, 64.068, 32.023, 16.009, 7.998, 4.003, 2.001, 1.000
+     - 127.92, 64.089, 32.037, 16.025, 8.010, 4.003, 2.000, 0.999
    * - top plate to 0.1 LSB after the MSB step (ns)
      - dac_settle
      - schematic
@@ -194,7 +194,7 @@ configuration. The extracted figures at tt, slow_cold and fast_hot are those of 
      -
      -
 
-The drawn array adds 10 to 13 fF to C_p: 4.0 fF from its top plate to vss, the rest from the wiring
+The drawn array adds 10 to 13 fF to C_p: 3.9 fF from its top plate to vss, the rest from the wiring
 that each unit's top plate couples to its own bottom plate, which is about 1.4 fF a unit and scales
 with each group. The termination was trimmed for the drawn array (``scripts/gen_dac_array.py``), so
 the schematic arrays now read about 0.05 % low in gain. The drawn switch and bias change little: the
@@ -237,69 +237,74 @@ extracted figures are those of ``signoff run``.
    * - 537.790 mV
      - bit 2, threshold 172
      - +0.290 mV
-     - -0.542 (171)
-     - +0.222 (171)
-     - -0.715 (171)
-     - -0.042 (171)
-     - +0.078 (172)
-     - +0.937 (172)
+     - -0.539 (171)
+     - -0.220 (171)
+     - -0.712 (171)
+     - -0.428 (171)
+     - +0.081 (172)
+     - +0.428 (171)
    * - 799.560 mV
      - bit 0, threshold 255
      - +2.685 mV
-     - +1.602 (255)
-     - +2.357 (255)
-     - +1.182 (255)
-     - +1.846 (255)
-     - +2.414 (255)
-     - +3.263 (255)
+     - +1.607 (255)
+     - +2.010 (255)
+     - +1.187 (255)
+     - +1.543 (255)
+     - +2.419 (255)
+     - +2.862 (255)
    * - 617.310 mV
      - bit 1, threshold 198
      - -1.440 mV
-     - -2.365 (197)
-     - -1.610 (197)
-     - -2.582 (197)
-     - -1.905 (197)
-     - -1.670 (197)
-     - -0.821 (197)
+     - -2.361 (197)
+     - -2.025 (197)
+     - -2.578 (197)
+     - -2.268 (197)
+     - -1.666 (197)
+     - -1.300 (197)
    * - 374.780 mV
      - bit 3, threshold 120
      - -0.220 mV
-     - -0.795 (119)
-     - -0.385 (119)
-     - -0.869 (119)
-     - -0.506 (119)
-     - -0.388 (119)
-     - +0.070 (119)
+     - -0.793 (119)
+     - -0.580 (119)
+     - -0.867 (119)
+     - -0.676 (119)
+     - -0.386 (119)
+     - -0.155 (119)
    * - 143.500 mV
      - bit 1, threshold 46
      - -0.250 mV
-     - -0.466 (45)
-     - -0.113 (45)
-     - -0.448 (45)
-     - -0.138 (45)
-     - -0.390 (45)
-     - +0.007 (45)
+     - -0.465 (45)
+     - -0.377 (45)
+     - -0.447 (45)
+     - -0.369 (45)
+     - -0.389 (45)
+     - -0.297 (45)
    * - 1.120 mV
      - bit 0, threshold 1
      - -2.005 mV
      - -2.138 (0)
-     - -1.785 (0)
+     - -2.129 (0)
      - -2.064 (0)
-     - -1.753 (0)
-     - -2.225 (0)
-     - -1.812 (0)
+     - -2.054 (0)
+     - -2.224 (0)
+     - -2.207 (0)
 
 Residuals in mV, with the code in brackets. Every one of the 36 codes follows from the residual and
-the systematic offset of the same view and corner: at tt, 537.790 mV leaves +0.222 mV on the
-extracted converter, below the core's +0.276 mV offset, and gives 171. At fast_hot, 374.780 mV
-leaves +0.070 mV, below the +0.489 mV offset, and gives 119. Each such code is within the row's one
-code.
+the systematic offset of the same view and corner: at tt, 537.790 mV leaves -0.220 mV on the
+extracted converter, below the core's +0.276 mV offset, and gives 171; at fast_hot it leaves
++0.428 mV, below the +0.489 mV offset, and gives 171 too. Each such code is within the row's one
+code. The extracted residuals lie 0.17 to 0.51 mV lower than before the array was redrawn so that
+every bit's units carry the same coupling (``doc/failures/array_midscale_step.rst``). Of that, Y's
+level in the model's arrays block run at tt rose by 0.17 mV (y from 128.182 to 128.237 LSB); the rest
+was not broken down.
 
-On the schematic the residuals sit 0.3 to 0.9 mV lower, most at the largest inputs, which is the
+On the schematic the residuals sit up to 0.45 mV lower, most at the largest inputs, which is the
 gain of the schematic arrays with a termination trimmed for the drawn ones (about -0.05 % against the
-drawn array), with the schematic core's own offset beside it. The extracted residuals depart from the
-ideal by up to 0.65 mV at fast_hot, which is the sampling pedestal and the array's gain together
-(``doc/crossings.rst``), both of which the real-number model takes from its block runs. The wiring
+drawn array), with the schematic core's own offset beside it. The schematic columns are from
+``signoff sim signoff/asar8.toml convert --schematic`` at each corner of this revision. The extracted
+residuals depart from the ideal by up to 1.14 mV (799.560 mV at slow_cold), which is Y's level, the
+sampling pedestal and the array's gain together
+(``doc/crossings.rst``), all of which the real-number model takes from its block runs. The wiring
 between the blocks is the macro's extracted load in both views (``benches/wires.inc``).
 
 Decision delay
