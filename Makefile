@@ -26,6 +26,9 @@ layout: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 build/gds/%.gds: layout/%.py layout/shapes.py
 	$(PYTHON) layout/$*.py --output $@
 
+# The lsb_array draws with the array's unit, metals and devices
+build/gds/lsb_array.gds: layout/dac_array.py
+
 # Assemble the macro from the drawn leaves and the routed logic
 build/gds/asar8.gds: $(foreach cell,core bias dac_array sample_switch,build/gds/$(cell).gds) $(LOGIC_ROUTED)/6_final.v
 

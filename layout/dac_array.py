@@ -122,7 +122,9 @@ def term_origin(row, column):
     return capm_x(column) + (UNIT - TERM) / 2, capm_y(row) + (UNIT - TERM) / 2
 
 
-class Array(Drawing):
+class Metals(Drawing):
+    """The via stacks, wires and pads that the array's cells and the lsb_array draw with."""
+
     def via(self, x, y):
         self.square("via", x, y, 0.15)
         self.square("met2", x, y, 0.32)
@@ -142,6 +144,8 @@ class Array(Drawing):
     def pad(self, layer, x, y, side=0.32):
         self.square(layer, x, y, side)
 
+
+class Array(Metals):
     def units(self, rows):
         for row in range(-1, SIZE + 1):
             for column in range(-1, SIZE + 1):
@@ -366,6 +370,19 @@ def kit_pin(drawing, x, y, track_y):
     drawing.wire("met2", x, y, x, track_y, 0.3)
 
 
+def rails(drawing, vss_x, vss_end, vdd_end, well_end):
+    """Run the kit cells' rails and well across the row from the first tap, take vdd down
+    to the bottom edge beside it, and label vss, which comes down at vss_x, and vdd."""
+    drawing.box("met1", vss_x - 0.3, -0.24, vss_end, 0.24)
+    drawing.box("met1", DRIVER_X - 0.1, 2.48, vdd_end, 2.96)
+    drawing.box("nwell", DRIVER_X - 0.19, 1.305, well_end, 2.91)
+    vdd_x = DRIVER_X + 0.23
+    drawing.via(vdd_x, 2.72)
+    drawing.wire("met2", vdd_x, 2.72, vdd_x, BOTTOM_EDGE, 0.3)
+    drawing.label("vss", "met2", vss_x, BOTTOM_EDGE + 0.15)
+    drawing.label("vdd", "met2", vdd_x, BOTTOM_EDGE + 0.15)
+
+
 def driver(drawing, cells, bit, x, tracks, taken):
     """One bit: tap, inverter and buffer at the bottom, pull-down, then pull-up in the VREF well."""
     fingers, finger_w, nfet_w = DRIVERS[bit]
@@ -528,18 +545,8 @@ def main():
     drawing.wire("met2", corner_x, corner_y, corner_x, 0, 0.3)
     drawing.via(corner_x, 0)
 
-    # Run the rails across the row, with the kit cells' well
-    rail_end = corner_x + 0.3
-    drawing.box("met1", vss_drop - 0.3, -0.24, rail_end, 0.24)
-    drawing.box("met1", DRIVER_X - 0.1, 2.48, reset_cells + 1.84 + 0.1, 2.96)
-    drawing.box("nwell", DRIVER_X - 0.19, 1.305, reset_cells + 1.84 + 0.19, 2.91)
-
-    # Take vdd down to the bottom edge beside the first tap
-    vdd_x = DRIVER_X + 0.23
-    drawing.via(vdd_x, 2.72)
-    drawing.wire("met2", vdd_x, 2.72, vdd_x, BOTTOM_EDGE, 0.3)
-    drawing.label("vss", "met2", vss_drop, BOTTOM_EDGE + 0.15)
-    drawing.label("vdd", "met2", vdd_x, BOTTOM_EDGE + 0.15)
+    # Run the rails and the kit cells' well across the row, and take vdd down beside the first tap
+    rails(drawing, vss_drop, corner_x + 0.3, reset_cells + 1.84 + 0.1, reset_cells + 1.84 + 0.19)
 
     write(drawing, args.output)
 

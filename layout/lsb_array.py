@@ -4,8 +4,9 @@
 import argparse
 import pathlib
 
-from dac_array import GAP, MESH, RIM, SKIRT_IN, UNIT
-from shapes import CONTACT, HEAD_DROP, SOURCE_DRAIN, TAP_WIDTH, Drawing, kit_cells, snap, write
+from dac_array import (BOTTOM_EDGE, DRIVER_X, GAP, MESH, N_DIFF, N_DRAIN, N_GATE, N_SOURCE, NFET_L, P_DIFF, P_DRAIN,
+                       P_GATE, P_SOURCE, PFET_L, RIM, SKIRT_IN, SLICE, UNIT, VREF_BUS, Metals, device, kit_pin, rails)
+from shapes import TAP_WIDTH, kit_cells, snap, write
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -23,19 +24,9 @@ def scaled(side):
 
 WIRE = 0.4
 
-# Drivers, one slice each from the left: trim, half, quarter
-PFET_W, PFET_L = 0.42, 0.35
-NFET_W, NFET_L = 0.42, 0.15
-SLICE = 7.6
-DRIVER_X = 6.0
-
-# Driver row heights as in the array: kit cells, pull-downs, pull-ups, VREF bus
-N_GATE, N_DIFF = 3.5, 4.4
-N_SOURCE, N_DRAIN = 5.9, 6.4
-P_GATE, P_DIFF = 7.2, 8.3
-P_SOURCE, P_DRAIN = 14.8, 15.3
-VREF_BUS = (14.3, 17.0)
-BOTTOM_EDGE = -0.6
+# Drivers, one slice each from the left (trim, half, quarter), with the array's lengths,
+# slice, row heights and VREF bus; both devices are as narrow as the kit allows
+PFET_W = NFET_W = 0.42
 
 # Capacitor centres, level, clear of the VREF bus
 CENTRE_Y = 22.0
@@ -44,62 +35,6 @@ CENTRE_X = 3.8
 INVERTER = "sky130_fd_sc_hd__inv_1"
 BUFFER = "sky130_fd_sc_hd__buf_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-
-
-class Leaf(Drawing):
-    def via(self, x, y):
-        self.square("via", x, y, 0.15)
-        self.square("met2", x, y, 0.32)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("met2", x, y, 0.4)
-        self.square("met3", x, y, 0.4)
-
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-
-    def wire(self, layer, x0, y0, x1, y1, width):
-        half = width / 2
-        self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-    def pad(self, layer, x, y, side=0.32):
-        self.square(layer, x, y, side)
-
-
-def device(drawing, x, y0, width, length, nets, gate_net, tracks, tap, pmos):
-    """One-finger MOSFET with a tap column at its side, as the array draws its bit 0;
-    tracks gives the met2 heights of the two diffusion nets, the gate and the tap."""
-    even_y, odd_y, gate_y, tap_y = tracks
-    pitch = SOURCE_DRAIN + length
-    extent = length + 2 * SOURCE_DRAIN
-    y1 = y0 + width
-    drawing.box("diff", x, y0, x + extent, y1)
-    implant = "psdm" if pmos else "nsdm"
-    drawing.box(implant, x - 0.125, y0 - 0.125, x + extent + 0.125, y1 + 0.125)
-    if pmos:
-        drawing.box("lvtn", x - 0.18, y0 - 0.18, x + extent + 0.18, y1 + 0.18)
-    columns = []
-    for k in range(2):
-        column_x = x + SOURCE_DRAIN / 2 + k * pitch
-        drawing.column(column_x, y0, y1, nets[k], even_y if k == 0 else odd_y)
-        columns.append((nets[k], column_x))
-    drawing.gate(x + SOURCE_DRAIN / 2 + pitch / 2, length, y0, y1, gate_net, gate_y)
-    columns.append((gate_net, x + SOURCE_DRAIN / 2 + pitch / 2))
-    heads = y0 - HEAD_DROP
-    drawing.box("npc", x, heads - 0.185, x + extent, heads + 0.185)
-    tap_x = x + extent + 0.5 + TAP_WIDTH / 2 if tap[1] == "right" else x - 0.5 - TAP_WIDTH / 2
-    drawing.column(tap_x, y0, max(y1, y0 + 0.42), "tap", tap_y, tap=tap[0])
-    return dict((net, cx) for net, cx in columns), tap_x, x + extent
-
-
-def kit_pin(drawing, x, y, track_y):
-    """Contact a kit cell's li pin up to met2 and run met2 to track_y."""
-    drawing.square("mcon", x, y, CONTACT)
-    drawing.pad("met1", x, y)
-    drawing.via(x, y)
-    drawing.pad("met2", x, y)
-    drawing.wire("met2", x, y, x, track_y, 0.3)
 
 
 def driver(drawing, cells, plate, x, ports):
@@ -127,8 +62,9 @@ def driver(drawing, cells, plate, x, ports):
         kit_pin(drawing, ngate_x, 1.2, N_GATE)
 
     # Draw the pull-down, drain on the left, vss tap on the right
-    columns, tap_x, right = device(drawing, x + 3.6, N_DIFF, NFET_W, NFET_L, [plate, "vss"], "ngate",
+    columns, tap_x, right = device(drawing, x + 3.6, N_DIFF, NFET_W, NFET_L, 1, [plate, "vss"], "ngate",
                                    (N_DRAIN, N_SOURCE, N_GATE, N_SOURCE), ("psdm", "right"), False)
+    columns = dict(columns)
     drawing.wire("met2", ngate_x, N_GATE, columns["ngate"], N_GATE, 0.26)
     drawing.wire("met2", columns["vss"], N_SOURCE, tap_x, N_SOURCE, 0.26)
     drawing.wire("met2", tap_x, N_SOURCE, tap_x, 0, 0.26)
@@ -136,8 +72,9 @@ def driver(drawing, cells, plate, x, ports):
     drain = columns[plate]
 
     # Draw the pull-up, vref tap on the left
-    columns, ntap_x, p_right = device(drawing, x + 2.4, P_DIFF, PFET_W, PFET_L, ["vref", plate], "pgate",
+    columns, ntap_x, p_right = device(drawing, x + 2.4, P_DIFF, PFET_W, PFET_L, 1, ["vref", plate], "pgate",
                                       (P_SOURCE, P_DRAIN, P_GATE, P_SOURCE), ("nsdm", "left"), True)
+    columns = dict(columns)
     drawing.wire("met2", pgate_x, P_GATE, columns["pgate"], P_GATE, 0.26)
     drawing.wire("met2", ntap_x, P_SOURCE, columns["vref"], P_SOURCE, 0.3)
     for source_x in (ntap_x, columns["vref"]):
@@ -187,7 +124,7 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "build/gds/lsb_array.gds"))
     args = parser.parse_args()
 
-    drawing = Leaf("lsb_array")
+    drawing = Metals("lsb_array")
     cells = kit_cells([INVERTER, BUFFER, TAP])
 
     # Draw the three drivers and their capacitors above them
@@ -215,21 +152,11 @@ def main():
     drawing.box("met3", strap[0], VREF_BUS[0], left, VREF_BUS[1])
     drawing.label("vref", "met3", sum(strap) / 2, BOTTOM_EDGE + 0.3)
 
-    # Run the rails across the row, with the kit cells' well
-    row_end = right_edge
+    # Run the rails and the kit cells' well across the row, and take vss and vdd down to the bottom edge
     vss_x = 1.0
-    drawing.box("met1", vss_x - 0.3, -0.24, row_end, 0.24)
-    drawing.box("met1", DRIVER_X - 0.1, 2.48, row_end, 2.96)
-    drawing.box("nwell", DRIVER_X - 0.19, 1.305, row_end, 2.91)
-
-    # Take vss and vdd down to the bottom edge
+    rails(drawing, vss_x, right_edge, right_edge, right_edge)
     drawing.via(vss_x, 0)
     drawing.wire("met2", vss_x, 0, vss_x, BOTTOM_EDGE, 0.3)
-    vdd_x = DRIVER_X + 0.23
-    drawing.via(vdd_x, 2.72)
-    drawing.wire("met2", vdd_x, 2.72, vdd_x, BOTTOM_EDGE, 0.3)
-    drawing.label("vss", "met2", vss_x, BOTTOM_EDGE + 0.15)
-    drawing.label("vdd", "met2", vdd_x, BOTTOM_EDGE + 0.15)
 
     write(drawing, args.output)
 
