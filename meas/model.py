@@ -2,6 +2,8 @@
 
 import argparse
 import os
+import re
+import shutil
 import subprocess
 import sys
 
@@ -99,10 +101,30 @@ def expand_deck(path, root):
     return expanded
 
 
+COSIM_IMAGE = re.compile(r'sim_args=\["([^"]+)"\]')
+
+
+def local_images(lines, directory):
+    """ngspice lowercases the strings of a deck, so a d_cosim image named by a path with capitals
+    cannot be opened: copy each image into the run folder under a lowercase name and name it there."""
+    localised = []
+    for line in lines:
+        match = COSIM_IMAGE.search(line)
+        if match:
+            source = match.group(1)
+            if not os.path.isfile(source):
+                raise ModelError(f"the d_cosim image {source} does not exist")
+            name = os.path.basename(source).lower()
+            shutil.copyfile(source, os.path.join(directory, name))
+            line = line.replace(source, "./" + name)
+        localised.append(line)
+    return localised
+
+
 def run_transistors(directory, root, width=8):
     """Run the convert deck on the transistor converter and capture its codes."""
     deck = "convert10.sp" if width == 10 else "convert.sp"
-    lines = expand_deck(os.path.join(root, "benches", deck), root)
+    lines = local_images(expand_deck(os.path.join(root, "benches", deck), root), directory)
 
     # Put the corner's header and the cells after the title line
     header = os.environ["SIGNOFF_HEADER"]
