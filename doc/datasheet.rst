@@ -62,7 +62,7 @@ Pins
      - input
      - VDD
      - Power-down, active high. It is asserted asynchronously and must be released synchronously
-       to CLK.
+       to CLK. Hold it high while VDD ramps up.
    * - DATA7..DATA0
      - output
      - VDD
@@ -206,6 +206,9 @@ flip-flop is held in reset, so DATA reads 0 and EOC is low. CLK can keep running
 have no synchronizer on PD, so you must release PD synchronously to CLK, ahead of a rising edge.
 Every bench releases it at a falling CLK edge, 250 ns (half a cycle) ahead of the next rising edge.
 No shorter setup was simulated.
+
+The flip-flops have no power-on reset. Hold PD high while VDD ramps up. After a power-up with PD
+low, the first code that EOC flags is undefined, and the codes after it are valid.
 
 After release the first pass tracks VIN for seven cycles, so the first valid code arrives with the
 15th rising CLK edge counted from the release, and EOC never flags the reset code. The wake bench

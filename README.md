@@ -141,7 +141,7 @@ The decision bench fires the latch once with both inputs on array-sized capacito
 | VIN | input | analog input, 0 to VREF |
 | IBIAS | input | 4 uA sunk from the pin by your NMOS mirror, opened in power-down |
 | CLK | input | 2 MHz, 50 % duty |
-| PD | input | power-down, active high, asynchronous. Release it ahead of a rising CLK edge (every bench releases it half a cycle, 250 ns, ahead). |
+| PD | input | power-down, active high, asynchronous. Release it ahead of a rising CLK edge (every bench releases it half a cycle, 250 ns, ahead). Hold it high while VDD ramps up. |
 | DATA7..DATA0 | output | code, MSB in DATA7, held for a whole conversion |
 | EOC | output | high for one cycle after a new code loads. Read DATA at its falling edge. |
 
