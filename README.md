@@ -313,7 +313,7 @@ Each bench was run once with `signoff sim ... -j 1`, five at a time on 8 cores, 
 
 The asar10 benches were timed the same way on this revision, five at a time, the model benches with `--samples 2` and divided by their runs. The asar8 rows above come from an earlier revision and were not timed again on this one. The run10 bench is over the 4 minutes that the plan gives one run (E3 of the design review), though it averages over one conversion as the plan asks: its routed 10-bit logic has 249 kit cells against asar8's 101, each extracted with its wiring. A copy with a truncation tolerance of 2 and a 50 ns step cap, the macro bench's settings, took 518 s with the power within 0.1 %, and a copy with the 50 ns cap alone took 658 s, both run two at a time; neither comes near 4 minutes, so the bench keeps asar8's run settings (`doc/failures/run_timestep.rst`).
 
-The machine behind this table runs the same decks 1.7 to 2 times slower than the one behind the table of the previous revision, and its times scatter by up to a quarter between runs of one deck. The hold bench of that revision, with its own netlists, took 255 to 261 s here against 146 s there, and the macro bench's deck took 179 to 247 s over five runs. The sleep bench's 77 s is therefore over its minute here, where it took 35 s there, and the run bench stays over its 2 minutes: with the routed logic as kit cells the netlist carries 1,288 more transistors in 101 cells, the set-up before the transient (expanding and parsing the kit's model cards) takes about 40 to 50 s, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). In the macro bench, ngspice spends 128 s of its 176 s of transient analysis evaluating the devices. Its deck releases PD 0.4 us sooner than the hold bench, caps the step at 50 ns and sets a truncation tolerance of 2 in place of 1, which together took it from 259 s to 199 s with the same codes and every output edge within 0.03 ns. `.ci/run` on a clean clone with an empty HOME builds everything, including both flows, runs the tests and signs off all eight configurations. At this revision it took 26.1 minutes of wall time and 110 CPU-minutes (user) on 8 cores, within the 30 minutes that CI aims at. Its own count from `make all` to the end was 1,562 s. In that run:
+The machine behind this table runs the same decks 1.7 to 2 times slower than the one behind the table of the previous revision, and its times scatter by up to a quarter between runs of one deck. The hold bench of that revision, with its own netlists, took 255 to 261 s here against 146 s there, and the macro bench's deck took 179 to 247 s over five runs. The sleep bench's 77 s is therefore over its minute here, where it took 35 s there, and the run bench stays over its 2 minutes: with the routed logic as kit cells the netlist carries 1,288 more transistors in 101 cells, the set-up before the transient (expanding and parsing the kit's model cards) takes about 40 to 50 s, and the bench needs a fine time step across each clock edge (`doc/failures/run_timestep.rst`). In the macro bench, ngspice spends 128 s of its 176 s of transient analysis evaluating the devices. Its deck releases PD 0.4 us sooner than the hold bench, caps the step at 50 ns and sets a truncation tolerance of 2 in place of 1, which together took it from 259 s to 199 s with the same codes and every output edge within 0.03 ns. `.ci/run` on a clean clone with an empty HOME builds everything, including both flows, runs the tests and signs off all eight configurations. At the revision that added asar10 it took 26.1 minutes of wall time and 110 CPU-minutes (user) on 8 cores, within the 30 minutes that CI aims at. Its own count from `make all` to the end was 1,562 s. In that run:
 
 - the rows of `signoff/asar10.toml` took 546 s, with run10 the longest bench;
 - the rows of `signoff/asar8.toml` took 425 s and its planted faults 66 s;
@@ -322,7 +322,9 @@ The machine behind this table runs the same decks 1.7 to 2 times slower than the
 
 At the revision before asar10 and the lsb_array, with six configurations, `.ci/run` took 12.0 and 13.2 minutes, and `make signoff` in a working tree took 15.8 minutes. `make signoff` alone was not timed again with eight configurations.
 
-An earlier run of `.ci/run` at this revision, in a clone whose folder name has a capital letter, failed the rows agree and agree10 and took 37.9 minutes, two corners of which waited out their 10-minute limit. ngspice lowercases the deck's path to the d_cosim image, so the transient ran without its logic (`doc/failures/cosim_image_path_case.rst`).
+An earlier run of `.ci/run` at that revision, in a clone whose folder name has a capital letter, failed the rows agree and agree10 and took 37.9 minutes, two corners of which waited out their 10-minute limit. ngspice lowercases the deck's path to the d_cosim image, so the transient ran without its logic (`doc/failures/cosim_image_path_case.rst`).
+
+On a host that runs the decks 1.4 to 1.6 times slower again, `.ci/run` took 48.6 minutes and 230 CPU-minutes, over the 30 minutes and 120 CPU-minutes that CI aims at, and failed: run and run10 did not finish within their 10-minute time-outs. Run there with `signoff sim ... -j 1`, run took 598 s of CPU at tt, run10 824 s at tt and hold 421 s at fast_hot, with the same figures. Their time-outs are now 20, 30 and 20 minutes (`doc/failures/run_bench_time_out.rst`).
 
 ## Tools
 
